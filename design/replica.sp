@@ -69,8 +69,11 @@ XMinnn tapn chopb gin vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMinnp tapn chop gin vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Cw_gin gin vss 3f
 
+* REPLICA RAIL
+Xrail vbp hr vdd vss rail units=7
+
 * REPLICA TRANSCONDUCTOR
-Xgm gin gout vbp vtl vdd vss gm_pos k=1
+Xgm gin gout hr vtl vss gm_pos k=1
 Cw_gout gout vss 5f
 
 * OUTPUT STEERING
@@ -86,7 +89,7 @@ XModp gout rstb dump vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * In reset the output goes to a diode of its own and never to vcm. The
 * replica's input follows vcm through the ladder, so its current into vcm
 * would cancel the conductance of the diode that makes vcm.
-Xdump dump dump vbp vdd vss gm_neg k=2
+Xdump dump dump hr vss gm_neg k=2
 Cw_dump dump vss 3f
 
 * SWITCHED-CAPACITOR RESISTOR

@@ -1,0 +1,6 @@
+.subckt vtlgen vbp vcm vtl vdd vss
+
+* TRIM LEVEL
+XR1 vdd vtl vss rppd w=0.5u l=20u b=0
+XR2 vtl vss vss rppd w=0.5u l=20u b=0
+.ends
