@@ -1,9 +1,12 @@
 # ensdelayslope build, tests and sign-off
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+# the command benches run python3 from the environment
+RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/ensdelayslope.toml
 
-.PHONY: all rtl test poles typ signoff sim cells clean
+.PHONY: all rtl venv test poles typ signoff sim cells clean
 
 all: rtl
 
@@ -15,29 +18,38 @@ build/rtl/cal_sar_cosim: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# PYTHON ENVIRONMENT
+# Built from requirements.txt on first use, so a fresh clone needs no set-up.
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # TESTS
-test: rtl
+test: rtl venv
 	$(PYTHON) -m pytest -q tests
 
 # POLE SET
-poles:
+poles: venv
 	$(PYTHON) synth/poles.py --out synth/cells.csv
 
 # WHOLE CIRCUIT AT TYP
-typ: rtl
-	$(SIGNOFF) sim $(CONFIG) top --corner typ --samples 0
+typ: rtl venv
+	$(RUN) $(SIGNOFF) sim $(CONFIG) top --corner typ --samples 0
 
 # ONE BENCH AT ONE CORNER: make sim BENCH=filt CORNER=typ
 BENCH ?= top
 CORNER ?= typ
-sim: rtl
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+sim: rtl venv
+	$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-cells: rtl
-	$(SIGNOFF) sim $(CONFIG) cells --corner $(CORNER) --samples 0
+cells: rtl venv
+	$(RUN) $(SIGNOFF) sim $(CONFIG) cells --corner $(CORNER) --samples 0
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+signoff: rtl venv
+	$(RUN) $(SIGNOFF) run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -12,6 +12,16 @@ import spice  # noqa: E402
 from analysis import groupdelay, wrdata  # noqa: E402
 
 
+def steps(nominal, up, down):
+    """Slope change of the raised and the lowered setting against nominal, in percent.
+
+    Both are positive when the pins move the slope the way they should.
+    """
+    if nominal <= 0:
+        raise ValueError(f"nominal slope {nominal:g} ns/GHz is not positive")
+    return 100 * (up / nominal - 1), 100 * (1 - down / nominal)
+
+
 def main():
     figures = {}
     for slope in ("00", "01", "10"):
@@ -19,11 +29,12 @@ def main():
         freq, transfer = filt.measure(code, slope, name=f"slope_ac_{slope}")
         figures[slope] = groupdelay.band_figures(freq, transfer)
         figures[slope]["code"] = code
-    nominal = figures["00"]["slope_ns_per_ghz"]
+    up_pct, down_pct = steps(figures["00"]["slope_ns_per_ghz"], figures["01"]["slope_ns_per_ghz"],
+                             figures["10"]["slope_ns_per_ghz"])
     spice.report({
         "code_00": figures["00"]["code"], "code_01": figures["01"]["code"], "code_10": figures["10"]["code"],
-        "up_pct": 100 * (figures["01"]["slope_ns_per_ghz"] / nominal - 1),
-        "down_pct": 100 * (1 - figures["10"]["slope_ns_per_ghz"] / nominal),
+        "up_pct": up_pct,
+        "down_pct": down_pct,
         "lin_ps": max(figures["01"]["lin_ps"], figures["10"]["lin_ps"]),
     })
     return 0

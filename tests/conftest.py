@@ -4,3 +4,4 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "synth"))
+sys.path.insert(0, str(ROOT / "benches"))
