@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/ensdelayslope.toml
 
-.PHONY: all rtl venv test poles typ signoff sim cells clean
+.PHONY: all rtl venv cosim-check test poles typ signoff sim cells clean
 
 all: rtl
 
@@ -17,6 +17,16 @@ rtl: build/rtl/cal_sar_cosim
 build/rtl/cal_sar_cosim: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# D_COSIM CHECK
+# ngspice must load an Icarus image through d_cosim and see it count.
+build/rtl/cosim_divider: tests/cases/cosim_divider.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+cosim-check: build/rtl/cosim_divider
+	cd tests/cases && ngspice -b cosim_divider.sp > ../../build/rtl/cosim_divider.log 2>&1
+	grep -q '^count_at_50ns = 3' build/rtl/cosim_divider.log || { cat build/rtl/cosim_divider.log; echo "cosim-check: d_cosim did not count the clock" >&2; exit 1; }
 
 # PYTHON ENVIRONMENT
 # Built from requirements.txt on first use, so a fresh clone needs no set-up.

@@ -1,6 +1,6 @@
 * filter: input buffer, four all-pass cells and the output buffer
-.subckt filter in out vbp vtl vcm vdd vss
-Xin in f0 vbp vcm vdd vss inbuf
+.subckt filter in out vbp vtl vcm hold vdd vss
+Xin in f0 vbp vcm hold vdd vss inbuf
 X1 f0 f1 vbp vtl vdd vss ap1
 X2 f1 f2 vbp vtl vdd vss ap2
 X3 f2 f3 vbp vtl vdd vss ap3
