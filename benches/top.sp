@@ -43,6 +43,16 @@ Vtri2 tri2 0 pwl(0 0 {tb2-half} 0 {tb2} 1 {tb2+half} 0)
 Bsig sig 0 v = {amp}*(v(tri1)*sin(2*pi*0.15e9*(time-{tb1})) + v(tri2)*sin(2*pi*0.6e9*(time-{tb2})))
 Rsig sig in 100
 
+* STEP BOUND
+* Breakpoints every 10 ps over the 0.6 GHz burst and every 40 ps over the
+* 0.15 GHz one (the same share of a period) keep the integration error off
+* the envelope delays; elsewhere the step is left to error control.
+.param step_scale=1
+Vbrk1 brk1 0 pulse(0 1 {tb1-60n} {20p*step_scale} {20p*step_scale} 0 {40p*step_scale} {floor(120n/(40p*step_scale))})
+Vbrk2 brk2 0 pulse(0 1 {tb2-60n} {5p*step_scale} {5p*step_scale} 0 {10p*step_scale} {floor(120n/(10p*step_scale))})
+Rbrk1 brk1 0 1meg
+Rbrk2 brk2 0 1meg
+
 * DEVICE
 Xdut vdd vddd vss in out clk 0 0 cal_en d5 d4 d3 d2 d1 d0 cmp_out ensdelayslope_core
 Cload out vss 150f

@@ -1,81 +1,337 @@
 #!/usr/bin/env python3
-"""Transconductor multiples and MIM values of the all-pass cells from the pole set.
+"""Size the all-pass cells from measured unit data, each loaded by the stage that follows it.
 
-The cell is sized with every output conductance and device capacitance
-counted (design review DR-7 and DR-10):
+The unit transconductors (gm_neg and gm_pos at k = 1, each on its own rail)
+are run in AC at the typical corner and a fixed code, and their two-port
+admittances are scaled so that gm_pos meets the calibration target. Each cell
+is then a nodal network of those two-ports, the MIM capacitors and the wire
+estimates, loaded by the input admittance of the next stage, and its in-place
+transfer OUT/IN is fitted in magnitude and phase to the ideal all-pass section
+of synth/cells.csv:
 
-    G_A = G_B = G = w0 C / (2 Q)        Gm2 = Gm3 = sqrt(w0^2 C^2 - G^2)
-    G_X = G (C_hp + Cx) / C             Gm1 = 2 G (1 + Cx / C_hp)
+    H(s) = -(s^2 - s w0/Q + w0^2) / (s^2 + s w0/Q + w0^2)
 
-The loop's excess delay tau (mostly gm_pos's second pole) takes
-tau Gm2 Gm3 / C of damping away, so node A carries that much more
-conductance and Gm2 Gm3 is lowered to keep w0.
-
-Device figures are per unit multiple k at the calibrated code and come from
-the transconductor block benches.
+The fit moves every element that the cell's equations tie together (Gm1 with
+the damping diodes, the high-pass diode with the MIM at B, the output sum with
+its diode), so a cell stays an all-pass section at its calibrated code. Cells
+are fitted from the last to the first, because each is loaded by the next.
+The numbers of design/ap1.sp to ap4.sp (k multiples, MIM sides and the rail's
+unit count) are rewritten in place.
 """
 
 import argparse
 import math
+import os
+import pathlib
+import re
+import subprocess
 import sys
+import tempfile
 
-import poles
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "synth"))
+import poles  # noqa: E402
+from analysis import groupdelay, wrdata  # noqa: E402
+
+CELLS = ["ap1", "ap2", "ap3", "ap4"]
+BLOCKS = ["gm_neg", "rail", "gm_pos", "vtlgen", "bias", "idac"]
+FREQ = np.linspace(0.05e9, 0.9e9, 86)
+FIT_BAND = (0.1e9, 0.75e9)
+GM_TARGET = 0.25e-3        # gm_pos unit at the calibrated code, typ (C = 0.5 pF)
+WIRE = 5e-15
+LOAD = 150e-15
+K_REF = 4                  # units measured at this multiple, so finger rounding is small
+MIM_MIN = 0.15e-12
 
 
-def size(f0, q, unit, cap=0.5e-12, c_hp=None, k_load=8.0, wire=5e-15, tau=0.0):
-    neg_gm, neg_gds, neg_cin, neg_cout = unit["neg_gm"], unit["neg_gds"], unit["neg_cin"], unit["neg_cout"]
-    pos_gm, pos_gds, pos_cin, pos_cout = unit["pos_gm"], unit["pos_gds"], unit["pos_cin"], unit["pos_cout"]
-    c_hp = cap / 2 if c_hp is None else c_hp
-    w0 = 2 * math.pi * f0
+# UNIT MEASUREMENT
+
+UNIT_DECK = """\
+* unit two-ports
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+{blocks}
+Vvdd vdd 0 1.2
+Vd5 d5 0 {d5}
+Vd4 d4 0 {d4}
+Vd3 d3 0 {d3}
+Vd2 d2 0 {d2}
+Vd1 d1 0 {d1}
+Vd0 d0 0 {d0}
+Xbias iref vdd 0 bias
+Xdac iref d5 d4 d3 d2 d1 d0 vbp vtl vcm vdd 0 idac
+Eref ref 0 vcm 0 1
+
+Xrn vbp hn vdd 0 rail units={k_ref}
+V1n inn ref dc 0 ac 1
+V2n outn ref dc 0 ac 0
+Xn inn outn hn 0 gm_neg k={k_ref}
+
+Xrp vbp hp vdd 0 rail units={pos_units}
+V1p inp ref dc 0 ac 1
+V2p outp ref dc 0 ac 0
+Xp inp outp hp vtl 0 gm_pos k={k_ref}
+
+.options method=gear reltol=1e-4
+.control
+op
+let i_neg = -i(Vvdd)
+echo "rail_neg_v = $&v(hn)"
+echo "rail_pos_v = $&v(hp)"
+echo "vcm_v = $&v(vcm)"
+ac lin {points} {fstart} {fstop}
+set wr_vecnames
+set wr_singlescale
+wrdata port1.txt i(V1n) i(V2n) i(V1p) i(V2p)
+alter V1n acmag=0
+alter V1p acmag=0
+alter V2n acmag=1
+alter V2p acmag=1
+ac lin {points} {fstart} {fstop}
+wrdata port2.txt i(V1n) i(V2n) i(V1p) i(V2p)
+.endc
+.end
+"""
+
+
+def spice_folder():
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="size_cells_"))
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {osdi / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    return folder
+
+
+def measure_units(code, pos_units):
+    """Per-unit two-port admittances of gm_neg and gm_pos on FREQ, as {name: (y11, y12, y21, y22)}."""
+    folder = spice_folder()
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    blocks = "\n".join(f".include {ROOT / 'design' / name}.sp" for name in BLOCKS)
+    bits = {f"d{i}": 1.2 if code >> i & 1 else 0 for i in range(6)}
+    deck = UNIT_DECK.format(models=models, blocks=blocks, k_ref=K_REF, pos_units=pos_units * K_REF,
+                            points=len(FREQ), fstart=FREQ[0], fstop=FREQ[-1], **bits)
+    (folder / "units.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "units.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not (folder / "port2.txt").exists():
+        raise RuntimeError(f"{folder}/units.sp failed:\n{result.stdout[-2000:]}")
+    levels = dict(re.findall(r"^(\w+_v) = ([-0-9.e+]+)", result.stdout, re.MULTILINE))
+    port1, port2 = ({k.lower(): v for k, v in wrdata.read(folder / name).items()} for name in ("port1.txt", "port2.txt"))
+    # current into the device is minus the source's branch current
+    units = {}
+    for name, (one, two) in {"neg": ("i(v1n)", "i(v2n)"), "pos": ("i(v1p)", "i(v2p)")}.items():
+        y11, y21 = -port1[one] / K_REF, -port1[two] / K_REF
+        y12, y22 = -port2[one] / K_REF, -port2[two] / K_REF
+        units[name] = np.array([y11, y12, y21, y22])
+    return units, {k: float(v) for k, v in levels.items()}
+
+
+def calibrated(units, target=GM_TARGET):
+    """Scale the current-borne (real) parts so that gm_pos meets the target at low frequency.
+
+    Gm/C is what the calibration holds, so this stands in for finding the
+    calibrated code; the capacitive (imaginary) parts do not scale.
+    """
+    scale = target / abs(units["pos"][2][0])
+    return {name: y.real * scale + 1j * y.imag for name, y in units.items()}, scale
+
+
+# CELL NETWORK
+
+def diode(y):
+    return y[0] + y[1] + y[2] + y[3]
+
+
+def mim_ff(side_um):
+    return 1.5 * side_um**2 + 0.2 * side_um
+
+
+def mim_side(c_ff):
+    return (-0.2 + math.sqrt(0.04 + 6.0 * c_ff)) / 3.0
+
+
+def cell_network(p, units, f, load):
+    """OUT/IN of one cell and its input admittance; load is the admittance at OUT."""
+    w = 2 * np.pi * f
+    neg, pos = units["neg"], units["pos"]
+    n = len(f)
+    x, a, b, o = 0, 1, 2, 3
+    y = np.zeros((n, 4, 4), dtype=complex)
+    rhs = np.zeros((n, 4), dtype=complex)
+
+    def two_port(k, yp, i, j):
+        y[:, i, i] += k * yp[0]
+        y[:, i, j] += k * yp[1]
+        y[:, j, i] += k * yp[2]
+        y[:, j, j] += k * yp[3]
+
+    y_hp = 1j * w * p["c_hp"]
+    y[:, x, x] += y_hp
+    rhs[:, x] += y_hp
+    y[:, x, x] += p["kx"] * diode(neg)
+    two_port(p["k1"], neg, x, a)
+    y[:, a, a] += p["kqa"] * diode(neg) + 1j * w * p["c_a"]
+    two_port(p["k2"], pos, a, b)
+    y[:, b, b] += p["kqb"] * diode(neg) + 1j * w * p["c_b"]
+    two_port(p["k3"], neg, b, a)
+    # output sum: input leg from IN, A leg, diode and the next stage
+    y[:, o, o] += p["kl0"] * neg[3]
+    rhs[:, o] -= p["kl0"] * neg[2]
+    two_port(p["kl1"], neg, a, o)
+    y[:, o, o] += p["kld"] * diode(neg) + load
+    for node in (x, a, b, o):
+        y[:, node, node] += 1j * w * WIRE
+    v = np.linalg.solve(y, rhs[..., None])[..., 0]
+    y_in = y_hp * (1 - v[:, x]) + p["kl0"] * (neg[0] + neg[1] * v[:, o])
+    return v[:, o], y_in
+
+
+def allpass(f, f0, q):
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * f0
+    return -(s**2 - s * w0 / q + w0**2) / (s**2 + s * w0 / q + w0**2)
+
+
+NAMES = ["k1", "kx", "kqa", "kqb", "k23", "c_a", "c_b", "kl1", "kld"]
+
+
+def unpack(x, ratio, c_hp, k_l0):
+    p = dict(zip(NAMES, np.exp(x)))
+    p["k3"] = p["k23"]
+    p["k2"] = p["k23"] * ratio
+    p["kl0"] = k_l0
+    p["c_hp"] = c_hp
+    return p
+
+
+def fit_cell(f0, q, units, load, k_l0, cap=0.5e-12):
+    """Element values of one cell whose in-place OUT/IN is the ideal section."""
+    neg_gm = abs(units["neg"][2][0])
+    pos_gm = abs(units["pos"][2][0])
+    ratio = neg_gm / pos_gm
+    w0 = 2 * np.pi * f0
     g = w0 * cap / (2 * q)
-    g_a = g
-    for _ in range(50):
-        gm23 = math.sqrt((w0 * cap) ** 2 - g * g_a)
-        g_a = g + tau * gm23**2 / cap
-    diode = neg_gm + neg_gds
+    gm23 = math.sqrt(max((w0 * cap) ** 2 - g * g, 1e-12))
+    g_diode = abs(diode(units["neg"])[0])
+    c_hp = cap / 2
+    start = {"k1": 2 * g / neg_gm, "kx": g * 0.6 / g_diode, "kqa": g / g_diode, "kqb": g / g_diode,
+             "k23": gm23 / neg_gm, "c_a": 0.4e-12, "c_b": 0.4e-12,
+             "kl1": 2 * k_l0, "kld": k_l0}
+    inside = (FREQ >= FIT_BAND[0]) & (FREQ <= FIT_BAND[1])
+    f = FREQ[inside]
+    target = allpass(f, f0, q)
+    band_units = {name: y[:, inside] for name, y in units.items()}
 
-    k2 = gm23 / pos_gm
-    k3 = gm23 / neg_gm
+    def residual(x):
+        h, _ = cell_network(unpack(x, ratio, c_hp, k_l0), band_units, f, load[inside])
+        error = h / target - 1
+        return np.concatenate([error.real, error.imag])
 
-    # X: its diode and Gm1's gate load it, and Gm1 depends on that load
-    cx = wire
-    for _ in range(50):
-        kx = g * (c_hp + cx) / cap / diode
-        k1 = 2 * g * (1 + cx / c_hp) / neg_gm
-        cx = neg_cin * k1 + (neg_cin + neg_cout) * kx + wire
+    x0 = np.log([start[name] for name in NAMES])
+    lower = np.log([0.3, 0.1, 0.05, 0.05, 0.5, MIM_MIN, MIM_MIN, 1.0, 1.0])
+    upper = np.log([40, 20, 20, 20, 40, 1.2e-12, 1.2e-12, 60, 40])
+    solution = least_squares(residual, np.clip(x0, lower + 1e-9, upper - 1e-9), bounds=(lower, upper),
+                             x_scale=1.0, max_nfev=4000)
+    p = unpack(solution.x, ratio, c_hp, k_l0)
+    h_full, y_in = cell_network(p, units, FREQ, load)
+    error = np.abs(h_full[inside] / target - 1)
+    return p, y_in, float(np.max(error))
 
-    kqa = (g_a - neg_gds * (k1 + k3)) / diode
-    kqb = (g - pos_gds * k2) / diode
-    kld = k_load * (neg_gm - 3 * neg_gds) / diode
-    if min(kqa, kqb, kld) <= 0:
-        raise ValueError(f"output conductance alone exceeds G at f0 {f0:.3g} Hz")
 
-    c_par_a = neg_cout * (k1 + k3 + kqa) + neg_cin * kqa + pos_cin * k2 + neg_cin * 2 * k_load + wire
-    c_par_b = pos_cout * k2 + (neg_cin + neg_cout) * kqb + neg_cin * k3 + wire
-    return {
-        "g_ms": g * 1e3, "g_a_ms": g_a * 1e3, "gm23_ms": gm23 * 1e3,
-        "k1": k1, "kx": kx, "kqa": kqa, "kqb": kqb, "k2": k2, "k3": k3,
-        "kl": k_load, "kld": kld,
-        "c_hp_ff": c_hp * 1e15, "cx_ff": cx * 1e15,
-        "c_mim_a_ff": (cap - c_par_a) * 1e15, "c_mim_b_ff": (cap - c_par_b) * 1e15,
-        "par_a_pct": 100 * c_par_a / cap, "par_b_pct": 100 * c_par_b / cap,
-        "gds_a_pct": 100 * neg_gds * (k1 + k3 + kqa) / g_a, "gds_b_pct": 100 * (pos_gds * k2 + neg_gds * kqb) / g,
-    }
+# CHAIN
+
+def buffer_y(units, k, f):
+    """Input admittance of a gm_neg of multiple k whose output is held (AC ground)."""
+    return k * units["neg"][0]
+
+
+def size_all(units, f0s, qs, k_l0):
+    w = 2 * np.pi * FREQ
+    outbuf_in = buffer_y(units, 12, FREQ) + 1j * w * 0
+    load = outbuf_in
+    fitted = [None] * 4
+    for i in reversed(range(4)):
+        p, y_in, worst = fit_cell(f0s[i], qs[i], units, load, k_l0)
+        fitted[i] = (p, worst)
+        load = y_in
+    return fitted
+
+
+def chain(fitted, units):
+    """OUT/IN of inbuf, the four cells and outbuf from the unit model (ideal source)."""
+    neg = units["neg"]
+    w = 2 * np.pi * FREQ
+    # outbuf: gm_neg k=12 into a k=12 diode and the 150 fF load
+    load_out = 12 * diode(neg) + 12 * neg[3] + 1j * w * (LOAD + 10e-15)
+    h_out = -12 * neg[2] / load_out
+    load = 12 * neg[0] + 12 * neg[1] * h_out
+    cells = []
+    for p, _ in reversed(fitted):
+        h, y_in = cell_network(p, units, FREQ, load)
+        cells.insert(0, h)
+        load = y_in
+    load_in = 12 * diode(neg) + 12 * neg[3] + load + 1j * w * 10e-15
+    h_in = -12 * neg[2] / load_in
+    return h_in * np.prod(cells, axis=0) * h_out
+
+
+# WRITING THE CELLS
+
+def rewrite(name, p, pos_units):
+    path = ROOT / "design" / f"{name}.sp"
+    text = path.read_text()
+    values = {"Xgx": p["kx"], "Xgm1": p["k1"], "Xgqa": p["kqa"], "Xgm2": p["k2"], "Xgqb": p["kqb"],
+              "Xgm3": p["k3"], "Xgl0": p["kl0"], "Xgl1": p["kl1"], "Xgld": p["kld"]}
+    for inst, k in values.items():
+        text, count = re.subn(rf"^({inst} .* k=)[0-9.]+", lambda m: f"{m.group(1)}{k:.4g}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise RuntimeError(f"{path}: no single line for {inst}")
+    for inst, c in {"XCa": p["c_a"], "XCb": p["c_b"]}.items():
+        side = mim_side(c * 1e15)
+        text, count = re.subn(rf"^({inst} \S+ vss cap_cmim) w=[0-9.]+u l=[0-9.]+u",
+                              lambda m: f"{m.group(1)} w={side:.3f}u l={side:.3f}u", text, flags=re.MULTILINE)
+        if count != 1:
+            raise RuntimeError(f"{path}: no single line for {inst}")
+    units = sum(values.values()) - p["k2"] + p["k2"] * pos_units
+    text, count = re.subn(r"^(Xrail vbp h vdd vss rail units=)[0-9.]+", lambda m: f"{m.group(1)}{units:.4g}",
+                          text, flags=re.MULTILINE)
+    if count != 1:
+        raise RuntimeError(f"{path}: no single rail line")
+    path.write_text(text)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--cells", default="synth/cells.csv")
-    parser.add_argument("--tau", type=float, default=0.0, help="loop excess delay (s)")
-    parser.add_argument("--k_load", type=float, default=8.0)
-    for name in ("neg_gm", "neg_gds", "neg_cin", "neg_cout", "pos_gm", "pos_gds", "pos_cin", "pos_cout"):
-        parser.add_argument(f"--{name}", type=float, required=True)
+    parser.add_argument("--cells", default=str(ROOT / "synth" / "cells.csv"))
+    parser.add_argument("--code", type=int, default=32, help="DAC code of the unit measurement")
+    parser.add_argument("--pos-units", type=float, required=True,
+                        help="rail units that one gm_pos of k = 1 draws")
+    parser.add_argument("--k-l0", type=float, default=6.0,
+                        help="multiple of the output sum's input leg, which sets the output's level")
+    parser.add_argument("--write", action="store_true", help="rewrite design/ap1.sp to ap4.sp")
     args = parser.parse_args(argv)
-    unit = {k: v for k, v in vars(args).items() if k not in ("cells", "tau", "k_load")}
+
+    units, levels = measure_units(args.code, args.pos_units)
+    units, scale = calibrated(units)
+    print("unit measurement: " + ", ".join(f"{k} {v:.4g}" for k, v in levels.items())
+          + f", gm scale to the target {scale:.4g}")
     f0s, qs = poles.read_table(args.cells)
-    for i, (f0, q) in enumerate(zip(f0s, qs), start=1):
-        row = size(f0, q, unit, tau=args.tau, k_load=args.k_load)
-        print(f"ap{i}: " + " ".join(f"{k}={v:.4g}" for k, v in row.items()))
+    fitted = size_all(units, f0s, qs, args.k_l0)
+    for name, (p, worst) in zip(CELLS, fitted):
+        print(f"{name}: worst |H/H_ideal - 1| {100 * worst:.2f} %, " + " ".join(
+            f"{k}={v * 1e15:.1f}fF" if k.startswith("c_") else f"{k}={v:.3f}" for k, v in p.items()))
+    h = chain(fitted, units)
+    figures = groupdelay.band_figures(FREQ, h)
+    print("chain model: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
+    if args.write:
+        for name, (p, _) in zip(CELLS, fitted):
+            rewrite(name, p, args.pos_units)
     return 0
 
 
