@@ -1,21 +1,35 @@
-.subckt gm_pos in out vbp vtl vdd vss k=1
-.param ngf={max(1,floor(4*k+0.5))} ngd={max(1,floor(2*k+0.5))}
-.param wf={ngf*floor(8u*k/ngf/10n+0.5)*10n}
-.param wd={ngd*floor(1u*k/ngd/10n+0.5)*10n}
+.subckt gm_pos in out vh vtl vss k=1
+.param ntrim={max(1,floor(k+0.5))}
+.param wtrim={ntrim*floor(0.8u*k/ntrim/10n+0.5)*10n}
+.param nlead={max(1,floor(k+0.5))}
+.param wlead={nlead*floor(5.2u*k/nlead/10n+0.5)*10n}
 
-* FIRST STAGE
-XS1 in t vbp vdd vss gm_neg k={2*k}  ; twice the unit so the load can be stiff
+* FIRST STAGE AND LOAD
+* Both are gm_neg units at the same current density, so the stage gain is the size
+* ratio 1.15 less the output conductances, about 1.03 to 1.10 before the trim.
+XS1 in t vh vss gm_neg k={2.3*k}
+XL t t vh vss gm_neg k={2*k}  ; twice the output stage, halves the pole time at t
 
-* LOAD
-* Short NMOS follower and diode keep node t fast without a DC path to a rail at low conductance.
-* vtl sets the follower current so that t rests at VCM, the trip point of the second stage.
-XRg vtl tg vss rppd w={0.5u*k} l=12u b=0  ; gate resistor, makes the follower inductive and isolates vtl
-XF vdd tg t vss sg13_lv_nmos w={wf} l=0.13u ng={ngf}  ; follower, gate on vtl near 1.06 V
-XD t t vss vss sg13_lv_nmos w={wd} l=0.13u ng={ngd}  ; diode, sets the rest current at VCM
+* GAIN TRIM
+* The triode device returns to r, a diode copy of the trip point on the same rail, so it
+* carries no DC current. The gate load on r holds it at signal ground.
+XT t vtl r vss sg13_lv_nmos w={wtrim} l=0.5u ng={ntrim}
+XR r r vh vss gm_neg k={0.5*k}
+XRD vss r vss vss sg13_lv_nmos w={4u*k} l=2u ng={nlead}
 
 * SECOND STAGE
-XS2 t out vbp vdd vss gm_neg k={k}  ; unit inverter, its trip point is VCM
+XS2 t out vh vss gm_neg k={k}
+
+* LEAD
+* Gate capacitance from in to out in series through m, which sits at the rail through a
+* resistor. The lag at t is Ct/gm1 once the loop sets the stage gain, so both scale with
+* the MOS gate capacitance.
+XC1 in m in vss sg13_lv_nmos w={wlead} l=1u ng={nlead}
+XC2 out m out vss sg13_lv_nmos w={wlead} l=1u ng={nlead}
+XRM m vh vss rppd w=0.5u l=100u b=0
 
 * WIRE ESTIMATE
 Ct t vss 3f
+Cm m vss 1f
+Cr r vss 1f
 .ends
