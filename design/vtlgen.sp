@@ -40,8 +40,6 @@ XM2 d2 d1 vss vss sg13_lv_nmos w=2u l=2u
 * OUTPUT STAGE
 XO vtl d2 vss vss sg13_lv_nmos w=4u l=2u ng=2
 XOP vtl vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-XCC d2 cz d2 vss sg13_lv_nmos w=1u l=1u
-XCZ cz vtl vss rppd w=0.5u l=4u b=0
 
 * WIRE ESTIMATE
 Cta ta vss 2f

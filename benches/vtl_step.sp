@@ -1,0 +1,45 @@
+VTL settling after a 16 LSB step of the unit current
+.options method=gear reltol=1e-4
+.param iunit=9u
+
+* SUPPLY AND BIAS
+* The unit current steps by a quarter at 100 ns with a 1 ns edge.
+VDD vdd 0 {vdd}
+IB vbp 0 pwl(0 {iunit} 100n {iunit} 101n {1.25*iunit})
+XB vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
+XHC vbp hc vdd 0 rail units=1
+XC vcm vcm hc 0 gm_neg k=1
+
+* GAIN LOOP AND LOAD
+XG vbp vcm vtl vdd 0 vtlgen
+XRF vtl vtlf 0 rppd w=0.5u l=40u b=0
+XCF vtlf 0 cap_cmim w=50u l=50u
+XH8 vbp h8 vdd 0 rail units={6.8*8}
+XP8 vcm o8 h8 vtl 0 gm_pos k=8
+XN8 o8 o8 h8 0 gm_neg k=8
+XH9 vbp h9 vdd 0 rail units={6.8*9}
+XP9 vcm o9 h9 vtlf 0 gm_pos k=9
+XN9 o9 o9 h9 0 gm_neg k=9
+
+.save v(vtl) v(vtlf) v(xg.ta) v(xg.tb) v(xg.vp) v(xg.vn)
+
+.control
+tran 0.5n 600n 0 0.5n
+let gain = (v(xg.tb) - v(xg.ta))/(v(xg.vp) - v(xg.vn))
+meas tran gain_end avg gain from=580n to=600n
+meas tran gain_40 find gain at=141n
+meas tran gain_80 find gain at=181n
+meas tran vtl_end avg v(vtl) from=580n to=600n
+meas tran vtl_40 find v(vtl) at=141n
+meas tran vtl_before find v(vtl) at=99n
+let gain_err_40ns_pct = 100*(gain_40 - gain_end)/gain_end
+let gain_err_80ns_pct = 100*(gain_80 - gain_end)/gain_end
+let vtl_err_40ns_mv = 1000*(vtl_40 - vtl_end)
+let vtl_move_mv = 1000*(vtl_end - vtl_before)
+echo "gain_err_40ns_pct = $&gain_err_40ns_pct"
+echo "gain_err_80ns_pct = $&gain_err_80ns_pct"
+echo "vtl_err_40ns_mv = $&vtl_err_40ns_mv"
+echo "vtl_move_mv = $&vtl_move_mv"
+echo "gain_end = $&gain_end"
+.endc
+.end
