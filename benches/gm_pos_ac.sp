@@ -19,7 +19,7 @@ XCF vtlf 0 cap_cmim w=50u l=50u
 
 * DEVICES UNDER TEST
 * Input and outputs follow vcm through ideal copies, so the bench adds no load to vcm.
-XHD vbp hd vdd 0 rail units={6.8*k}
+XHD vbp hd vdd 0 rail units={7.4*k}
 EIN isrc 0 vcm 0 1
 VIN isrc vs dc 0 ac 1
 RS vs in 100
@@ -31,7 +31,7 @@ VNEG nout osrc dc 0 ac 0
 XP in out hd vtlf 0 gm_pos k={k}
 XN in2 nout hd 0 gm_neg k={k}
 
-.save v(in) v(in2) v(out) v(nout) v(vcm) v(vtl) v(vtlf) v(hd) v(xp.t) v(xp.r) i(VIN) i(VIN2) i(VOUT) i(VNEG)
+.save v(in) v(in2) v(out) v(nout) v(vcm) v(vtl) v(vtlf) v(hd) v(xp.t) v(xp.r) v(xg.ta) v(xg.tb) v(xg.vp) v(xg.vn) i(VIN) i(VIN2) i(VOUT) i(VNEG)
 
 .control
 op
@@ -41,6 +41,7 @@ let rail_v = v(hd)
 let t_rest_mv = 1000*(v(xp.t) - v(vcm))
 let trim_mv = 1000*(v(xp.t) - v(xp.r))
 let trim_na = 1e9*@n.xp.xt.nsg13_lv_nmos[ids]
+let replica_pct = 100*((v(xg.tb) - v(xg.ta))/(v(xg.vp) - v(xg.vn)) - 1)
 
 ac dec 20 1e7 2e9
 let yp = i(VOUT)/v(in)
@@ -94,6 +95,7 @@ echo "cin_ratio = $&cin_ratio"
 echo "t_rest_mv = $&op1.t_rest_mv"
 echo "trim_mv = $&op1.trim_mv"
 echo "trim_na = $&op1.trim_na"
+echo "replica_gain_pct = $&op1.replica_pct"
 echo "vcm_v = $&op1.vcm_v"
 echo "vtl_v = $&op1.vtl_v"
 echo "rail_v = $&op1.rail_v"

@@ -21,12 +21,12 @@ def open_loop_copy(netlist):
     if not match:
         raise spice.SimulationError(f"{netlist}: no vtlgen subcircuit")
     body = match.group(1)
-    trims = re.findall(r"^(X\S+) (t\w+) vtl (r) vss (.*)$", body, re.M)
+    trims = re.findall(r"^(X\S+) (t\w+) vtl (r\w*) vss (.*)$", body, re.M)
     if len(trims) != 2:
         raise spice.SimulationError(f"{netlist}: expected two replica trim devices, found {len(trims)}")
     for name, drain, source, rest in trims:
         body = body.replace(f"{name} {drain} vtl {source} vss {rest}",
-                            f"{name} {drain} vtlr {source} vss {rest}\n{name}D r vtl r vss {rest}")
+                            f"{name} {drain} vtlr {source} vss {rest}\n{name}D {source} vtl {source} vss {rest}")
     return f".subckt vtlgen_open vbp vcm vtl vtlr vdd vss{body}.ends\n"
 
 
@@ -49,7 +49,7 @@ VI inj 0 dc 0 ac 1
 * The calibration replica reads vtl directly, the four cells through the filter's low-pass.
 XRF vtl vtlf 0 rppd w=0.5u l=40u b=0
 XCF vtlf 0 cap_cmim w=50u l=50u
-XH8 vbp h8 vdd 0 rail units={{6.8*8}}
+XH8 vbp h8 vdd 0 rail units={{7.4*8}}
 XP8 vcm o8 h8 vtl 0 gm_pos k=8
 XN8 o8 o8 h8 0 gm_neg k=8
 {cells}
@@ -82,7 +82,7 @@ XN{k} o{k} o{k} h{k} 0 gm_neg k={k}
 
 def main():
     netlist = pathlib.Path(spice.setting("SIGNOFF_NETLIST"))
-    cells = "".join(CELL.format(k=k, units=6.8 * k) for k in (3, 5, 7, 9))
+    cells = "".join(CELL.format(k=k, units=7.4 * k) for k in (3, 5, 7, 9))
     body = BODY.format(subckt=open_loop_copy(netlist), cells=cells)
     figures = spice.run("vtl_loop", body, expect=("pm_deg", "ugf_mhz", "dc_gain_db"),
                         title="VTL gain loop opened at the replica trim gates")

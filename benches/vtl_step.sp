@@ -14,10 +14,10 @@ XC vcm vcm hc 0 gm_neg k=1
 XG vbp vcm vtl vdd 0 vtlgen
 XRF vtl vtlf 0 rppd w=0.5u l=40u b=0
 XCF vtlf 0 cap_cmim w=50u l=50u
-XH8 vbp h8 vdd 0 rail units={6.8*8}
+XH8 vbp h8 vdd 0 rail units={7.4*8}
 XP8 vcm o8 h8 vtl 0 gm_pos k=8
 XN8 o8 o8 h8 0 gm_neg k=8
-XH9 vbp h9 vdd 0 rail units={6.8*9}
+XH9 vbp h9 vdd 0 rail units={7.4*9}
 XP9 vcm o9 h9 vtlf 0 gm_pos k=9
 XN9 o9 o9 h9 0 gm_neg k=9
 

@@ -1,21 +1,21 @@
 .subckt gm_pos in out vh vtl vss k=1
 .param ntrim={max(1,floor(k+0.5))}
-.param wtrim={ntrim*floor(0.8u*k/ntrim/10n+0.5)*10n}
+.param wtrim={ntrim*floor(3.6u*k/ntrim/10n+0.5)*10n}
 .param nlead={max(1,floor(k+0.5))}
 .param wlead={nlead*floor(5.2u*k/nlead/10n+0.5)*10n}
 
 * FIRST STAGE AND LOAD
 * Both are gm_neg units at the same current density, so the stage gain is the size
-* ratio 1.15 less the output conductances, about 1.03 to 1.10 before the trim.
-XS1 in t vh vss gm_neg k={2.3*k}
+* ratio 1.2 less the output conductances.
+XS1 in t vh vss gm_neg k={2.4*k}
 XL t t vh vss gm_neg k={2*k}  ; twice the output stage, halves the pole time at t
 
 * GAIN TRIM
 * The triode device returns to r, a diode copy of the trip point on the same rail, so it
-* carries no DC current. The gate load on r holds it at signal ground.
+* carries no DC current. r is left without decoupling, so the gain is the same from DC
+* through the band and equals what the replica in vtlgen measures.
 XT t vtl r vss sg13_lv_nmos w={wtrim} l=0.5u ng={ntrim}
-XR r r vh vss gm_neg k={0.5*k}
-XRD vss r vss vss sg13_lv_nmos w={4u*k} l=2u ng={nlead}
+XR r r vh vss gm_neg k={k}
 
 * SECOND STAGE
 XS2 t out vh vss gm_neg k={k}
