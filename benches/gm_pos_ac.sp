@@ -1,6 +1,7 @@
-gm_pos against gm_neg of the same k on one rail, VTL from its loop
+gm_pos against gm_neg of the same k on one rail, VTL from its loop, at the calibrated unit current
 .options method=gear reltol=1e-4
-.param k=4 iunit=9u
+.param k=4 iunit=9u ctyp=3.758
+.csparam k={k} ctyp={ctyp}
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -17,6 +18,12 @@ XG vbp vcm vtl vdd 0 vtlgen
 XRF vtl vtlf 0 rppd w=0.5u l=40u b=0
 XCF vtlf 0 cap_cmim w=50u l=50u
 
+* MIM REFERENCE
+* Calibration makes Gm follow the MIM capacitance, so the unit current is set for a unit gm
+* of 0.2354 mS times this capacitor's value against its typ value of 3.758 pF.
+VCM cm 0 dc 0 ac 1
+XCM cm 0 cap_cmim w=50u l=50u
+
 * DEVICES UNDER TEST
 * Input and outputs follow vcm through ideal copies, so the bench adds no load to vcm.
 XHD vbp hd vdd 0 rail units={7.4*k}
@@ -31,9 +38,33 @@ VNEG nout osrc dc 0 ac 0
 XP in out hd vtlf 0 gm_pos k={k}
 XN in2 nout hd 0 gm_neg k={k}
 
-.save v(in) v(in2) v(out) v(nout) v(vcm) v(vtl) v(vtlf) v(hd) v(xp.t) v(xp.r) v(xg.ta) v(xg.tb) v(xg.vp) v(xg.vn) i(VIN) i(VIN2) i(VOUT) i(VNEG)
+.save v(in) v(in2) v(out) v(nout) v(vcm) v(vtl) v(vtlf) v(hd) v(xp.t) v(xp.r) v(xg.ta) v(xg.tb) v(xg.vp) v(xg.vn) i(VIN) i(VIN2) i(VOUT) i(VNEG) i(VCM)
 
 .control
+* UNIT CURRENT
+* A few Newton steps on the unit current, with gm taken as I^0.7 in moderate inversion.
+let iu = 9e-6
+let step = 0
+ac lin 1 1e7 1e7
+let mim = -1e12*imag(i(VCM))/(2*pi*1e7)
+echo "mim_pf = $&mim"
+set mimplot = $curplot
+setplot const
+let target = 0.2354e-3*k*{$mimplot}.mim/ctyp
+while step < 5
+  alter IB dc = $&iu
+  ac lin 1 1e7 1e7
+  let gmn_now = real(-i(VNEG)/v(in2))
+  set gmplot = $curplot
+  setplot const
+  let iu = iu*(target/{$gmplot}.gmn_now)^1.43
+  let step = step + 1
+end
+alter IB dc = $&iu
+let iunit_ua = 1e6*iu
+echo "iunit_ua = $&iunit_ua"
+
+* OPERATING POINT
 op
 let vcm_v = v(vcm)
 let vtl_v = v(vtl)
@@ -41,8 +72,16 @@ let rail_v = v(hd)
 let t_rest_mv = 1000*(v(xp.t) - v(vcm))
 let trim_mv = 1000*(v(xp.t) - v(xp.r))
 let trim_na = 1e9*@n.xp.xt.nsg13_lv_nmos[ids]
-let replica_pct = 100*((v(xg.tb) - v(xg.ta))/(v(xg.vp) - v(xg.vn)) - 1)
+let replica_gain_pct = 100*((v(xg.tb) - v(xg.ta))/(v(xg.vp) - v(xg.vn)) - 1)
+echo "vcm_v = $&vcm_v"
+echo "vtl_v = $&vtl_v"
+echo "rail_v = $&rail_v"
+echo "t_rest_mv = $&t_rest_mv"
+echo "trim_mv = $&trim_mv"
+echo "trim_na = $&trim_na"
+echo "replica_gain_pct = $&replica_gain_pct"
 
+* TRANSCONDUCTANCE AND PHASE
 ac dec 20 1e7 2e9
 let yp = i(VOUT)/v(in)
 let yn = -i(VNEG)/v(in2)
@@ -56,15 +95,21 @@ let cinp = imag(i(VIN)/v(in))/(2*pi*frequency)
 let cinn = imag(i(VIN2)/v(in2))/(2*pi*frequency)
 meas ac gm_pos_10 find gmp at=1e7
 meas ac gm_neg_10 find gmn at=1e7
-meas ac ratio_10 find ratio at=1e7
-meas ac phase_150 find phase at=1.5e8
-meas ac phase_600 find phase at=6e8
-meas ac ratio_600 find ratio at=6e8
-meas ac phase_750 find phase at=7.5e8
-meas ac phase_neg_750 find phase_neg at=7.5e8
-meas ac ratio_750 find ratio at=7.5e8
+meas ac ratio_pct find ratio at=1e7
+meas ac phase_deg find phase at=7.5e8
+meas ac phase_150meg_deg find phase at=1.5e8
+meas ac phase_600meg_deg find phase at=6e8
+meas ac ratio_600meg_pct find ratio at=6e8
+meas ac ratio_750meg_pct find ratio at=7.5e8
+meas ac gm_neg_phase_750meg_deg find phase_neg at=7.5e8
 meas ac cin_pos find cinp at=1e8
 meas ac cin_neg find cinn at=1e8
+let gm_pos_ms = 1000*gm_pos_10
+let gm_neg_ms = 1000*gm_neg_10
+let cin_ratio = cin_pos/cin_neg
+echo "gm_pos_ms = $&gm_pos_ms"
+echo "gm_neg_ms = $&gm_neg_ms"
+echo "cin_ratio = $&cin_ratio"
 
 * OUTPUT CONDUCTANCE
 alter VIN ac=0
@@ -72,32 +117,7 @@ alter VIN2 ac=0
 alter VOUT ac=1
 alter VNEG ac=1
 ac lin 1 1e8 1e8
-let gout_p = -real(i(VOUT)/v(out))
-let gout_n = -real(i(VNEG)/v(nout))
-
-let ratio_pct = ac1.ratio_10
-let phase_deg = ac1.phase_750
-let gm_pos_ms = 1000*ac1.gm_pos_10
-let gm_neg_ms = 1000*ac1.gm_neg_10
-let gout_ratio = gout_p/gout_n
-let cin_ratio = ac1.cin_pos/ac1.cin_neg
-echo "ratio_pct = $&ratio_pct"
-echo "phase_deg = $&phase_deg"
-echo "phase_150meg_deg = $&ac1.phase_150"
-echo "phase_600meg_deg = $&ac1.phase_600"
-echo "gm_neg_phase_750meg_deg = $&ac1.phase_neg_750"
-echo "ratio_600meg_pct = $&ac1.ratio_600"
-echo "ratio_750meg_pct = $&ac1.ratio_750"
-echo "gm_pos_ms = $&gm_pos_ms"
-echo "gm_neg_ms = $&gm_neg_ms"
+let gout_ratio = real(i(VOUT)/v(out))/real(i(VNEG)/v(nout))
 echo "gout_ratio = $&gout_ratio"
-echo "cin_ratio = $&cin_ratio"
-echo "t_rest_mv = $&op1.t_rest_mv"
-echo "trim_mv = $&op1.trim_mv"
-echo "trim_na = $&op1.trim_na"
-echo "replica_gain_pct = $&op1.replica_pct"
-echo "vcm_v = $&op1.vcm_v"
-echo "vtl_v = $&op1.vtl_v"
-echo "rail_v = $&op1.rail_v"
 .endc
 .end
