@@ -41,15 +41,23 @@ XN in2 nout hd 0 gm_neg k={k}
 .save v(in) v(in2) v(out) v(nout) v(vcm) v(vtl) v(vtlf) v(hd) v(xp.t) v(xp.r) v(xg.ta) v(xg.tb) v(xg.vp) v(xg.vn) i(VIN) i(VIN2) i(VOUT) i(VNEG) i(VCM)
 
 .control
+* AT THE NOMINAL UNIT CURRENT
+ac lin 1 7.5e8 7.5e8
+let fixed_rel = (i(VOUT)/v(in))/(-i(VNEG)/v(in2))
+let phase_9ua_deg = 180/pi*cph(fixed_rel)
+echo "phase_9ua_deg = $&phase_9ua_deg"
+ac lin 1 1e7 1e7
+let ratio_9ua_pct = 100*(real((i(VOUT)/v(in))/(-i(VNEG)/v(in2))) - 1)
+echo "ratio_9ua_pct = $&ratio_9ua_pct"
+
 * UNIT CURRENT
 * A few Newton steps on the unit current, with gm taken as I^0.7 in moderate inversion.
-let iu = 9e-6
-let step = 0
-ac lin 1 1e7 1e7
 let mim = -1e12*imag(i(VCM))/(2*pi*1e7)
 echo "mim_pf = $&mim"
 set mimplot = $curplot
 setplot const
+let iu = 9e-6
+let step = 0
 let target = 0.2354e-3*k*{$mimplot}.mim/ctyp
 while step < 5
   alter IB dc = $&iu

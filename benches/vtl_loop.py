@@ -32,7 +32,8 @@ def open_loop_copy(netlist):
 
 BODY = """\
 .options method=gear reltol=1e-4
-.param iunit=9u
+.param iunit=9u ctyp=3.758
+.csparam ctyp={{ctyp}}
 {subckt}
 VDD vdd 0 {{vdd}}
 IB vbp 0 {{iunit}}
@@ -45,6 +46,17 @@ LB vtl vtlr 1e9
 CI inj vtlr 1
 VI inj 0 dc 0 ac 1
 
+* UNIT GM PROBE
+* A gm_neg of k = 4 on its own rail and the MIM reference set the calibrated unit current.
+VCM cm 0 dc 0 ac 1
+XCM cm 0 cap_cmim w=50u l=50u
+XHQ vbp hq vdd 0 rail units=4
+EPIN psrc 0 vcm 0 1
+VPIN psrc pin dc 0 ac 1
+EPOUT posrc 0 vcm 0 1
+VNEG pout posrc dc 0 ac 0
+XQ pin pout hq 0 gm_neg k=4
+
 * LOAD
 * The calibration replica reads vtl directly, the four cells through the filter's low-pass.
 XRF vtl vtlf 0 rppd w=0.5u l=40u b=0
@@ -53,10 +65,33 @@ XH8 vbp h8 vdd 0 rail units={{7.4*8}}
 XP8 vcm o8 h8 vtl 0 gm_pos k=8
 XN8 o8 o8 h8 0 gm_neg k=8
 {cells}
-.save v(vtl) v(vtlr) v(vtlf)
+.save v(vtl) v(vtlr) v(vtlf) v(pin) i(VNEG) i(VCM)
 .control
+* UNIT CURRENT
+* A few Newton steps on the unit current, with gm taken as I^0.7 in moderate inversion.
+ac lin 1 1e7 1e7
+let mim = -1e12*imag(i(VCM))/(2*pi*1e7)
+set mimplot = $curplot
+setplot const
+let iu = 9e-6
+let step = 0
+let target = 0.2354e-3*4*{{$mimplot}}.mim/ctyp
+while step < 5
+  alter IB dc = $&iu
+  ac lin 1 1e7 1e7
+  let gmn_now = real(-i(VNEG)/v(pin))
+  set gmplot = $curplot
+  setplot const
+  let iu = iu*(target/{{$gmplot}}.gmn_now)^1.43
+  let step = step + 1
+end
+alter IB dc = $&iu
+let iunit_ua = 1e6*iu
+echo "iunit_ua = $&iunit_ua"
+
 op
 let vtl_v = v(vtl)
+echo "vtl_v = $&vtl_v"
 ac dec 40 1e4 2e9
 let loop = -v(vtl)/v(vtlr)
 let mag = db(loop)
@@ -69,7 +104,6 @@ let ugf_mhz = 1e-6*ugf
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "dc_gain_db = $&dc_gain_db"
-echo "vtl_v = $&op1.vtl_v"
 .endc
 """
 

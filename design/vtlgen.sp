@@ -19,11 +19,11 @@ XMS vn vm vss vss sg13_lv_nmos w=1u l=2u
 * copy's resistance sits in series with the trim and sets its strength.
 XSA vp ta vr vss gm_neg k=2.4
 XLA ta ta vr vss gm_neg k=2
-XTA ta vtl ra vss sg13_lv_nmos w=3.6u l=0.5u
+XTA ta vtl ra vss sg13_lv_nmos w=5.4u l=0.5u ng=2
 XRA ra ra vr vss gm_neg k=1
 XSB vn tb vr vss gm_neg k=2.4
 XLB tb tb vr vss gm_neg k=2
-XTB tb vtl rb vss sg13_lv_nmos w=3.6u l=0.5u
+XTB tb vtl rb vss sg13_lv_nmos w=5.4u l=0.5u ng=2
 XRB rb rb vr vss gm_neg k=1
 
 * ERROR AMPLIFIER
@@ -46,6 +46,11 @@ XO1 pd d1 vss vss sg13_lv_nmos w=8u l=4u
 XP1 pd pd vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 XO vtl d2 vss vss sg13_lv_nmos w=8u l=4u
 XOP vtl pd vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+
+* COMPENSATION
+* Miller capacitor with a nulling resistor across the output stage.
+XCC d2 cz cap_cmim w=7u l=7u
+XRZ cz vtl vss rppd w=0.5u l=8u b=0
 
 * WIRE ESTIMATE
 Cta ta vss 2f
