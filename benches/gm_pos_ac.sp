@@ -25,20 +25,22 @@ VCM cm 0 dc 0 ac 1
 XCM cm 0 cap_cmim w=50u l=50u
 
 * DEVICES UNDER TEST
-* Input and outputs follow vcm through ideal copies, so the bench adds no load to vcm.
-XHD vbp hd vdd 0 rail units={7.4*k}
-EIN isrc 0 vcm 0 1
+* Inputs and outputs sit at the trip point of their own rail, as the nodes of a cell do,
+* through ideal copies of a diode-connected unit that adds no load.
+XHD vbp hd vdd 0 rail units={7.4*k+1}
+XTR trip trip hd 0 gm_neg k=1
+EIN isrc 0 trip 0 1
 VIN isrc vs dc 0 ac 1
 RS vs in 100
 VIN2 isrc vs2 dc 0 ac 1
 RS2 vs2 in2 100
-EOUT osrc 0 vcm 0 1
+EOUT osrc 0 trip 0 1
 VOUT out osrc dc 0 ac 0
 VNEG nout osrc dc 0 ac 0
 XP in out hd vtlf 0 gm_pos k={k}
 XN in2 nout hd 0 gm_neg k={k}
 
-.save v(in) v(in2) v(out) v(nout) v(vcm) v(vtl) v(vtlf) v(hd) v(xp.t) v(xp.r) v(xg.ta) v(xg.tb) v(xg.vp) v(xg.vn) i(VIN) i(VIN2) i(VOUT) i(VNEG) i(VCM)
+.save v(trip) v(in) v(in2) v(out) v(nout) v(vcm) v(vtl) v(vtlf) v(hd) v(xp.t) v(xp.r) v(xg.ta) v(xg.tb) v(xg.vp) v(xg.vn) i(VIN) i(VIN2) i(VOUT) i(VNEG) i(VCM)
 
 .control
 * AT THE NOMINAL UNIT CURRENT
@@ -77,7 +79,7 @@ op
 let vcm_v = v(vcm)
 let vtl_v = v(vtl)
 let rail_v = v(hd)
-let t_rest_mv = 1000*(v(xp.t) - v(vcm))
+let t_rest_mv = 1000*(v(xp.t) - v(trip))
 let trim_mv = 1000*(v(xp.t) - v(xp.r))
 let trim_na = 1e9*@n.xp.xt.nsg13_lv_nmos[ids]
 let replica_gain_pct = 100*((v(xg.tb) - v(xg.ta))/(v(xg.vp) - v(xg.vn)) - 1)

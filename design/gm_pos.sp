@@ -2,7 +2,7 @@
 .param ntrim={max(1,floor(2*k+0.5))}
 .param wtrim={ntrim*floor(5.4u*k/ntrim/10n+0.5)*10n}
 .param nlead={max(1,floor(k+0.5))}
-.param wlead={nlead*floor(5.1u*k/nlead/10n+0.5)*10n}
+.param wlead={nlead*floor(5.2u*k/nlead/10n+0.5)*10n}
 
 * FIRST STAGE AND LOAD
 * Both are gm_neg units at the same current density, so the stage gain is the size

@@ -1,14 +1,14 @@
 .subckt vtlgen vbp vcm vtl vdd vss
 
 * RAIL
-XH vbp vr vdd vss rail units=11
+XH vbp vr vdd vss rail units=10.8
 
 * TEST LEVELS
-* vcm +/- 25 mV from matched source and sink currents through a resistor pair centred
+* vcm +/- 15 mV from matched source and sink currents through a resistor pair centred
 * on vcm. Only their difference reaches vcm.
 XIS vp vbp vdd vdd sg13_lv_pmos w=0.5u l=1u
-XRP vp vcm vss rppd w=0.5u l=19u b=0
-XRN vcm vn vss rppd w=0.5u l=19u b=0
+XRP vp vcm vss rppd w=0.5u l=11u b=0
+XRN vcm vn vss rppd w=0.5u l=11u b=0
 XIM vm vbp vdd vdd sg13_lv_pmos w=0.5u l=1u
 XMD vm vm vss vss sg13_lv_nmos w=1u l=2u
 XMS vn vm vss vss sg13_lv_nmos w=1u l=2u
@@ -26,26 +26,34 @@ XLB tb tb vr vss gm_neg k=2
 XTB tb vtl rb vss sg13_lv_nmos w=5.4u l=0.5u ng=2
 XRB rb rb vr vss gm_neg k=1
 
+* TAIL BIAS
+* A wide diode sets the tails' gate, so they keep about 0.1 V of saturation at 1.14 V with
+* the inputs at 0.47 V. Tails in triode would split their current by common mode.
+XBP bn vbp vdd vdd sg13_lv_pmos w=2u l=1u
+XBN bn bn vss vss sg13_lv_nmos w=2u l=2u
+XBM tg bn vss vss sg13_lv_nmos w=2u l=2u
+XTD tg tg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+
 * ERROR AMPLIFIER
 * Two pairs with their own tails, summed at d1 and d2, balance at tb - ta = vp - vn.
 * A shared tail would compare the two common modes as well, and the replica's output
 * centre sits a few mV from vcm.
-XT1 s1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XT1 s1 tg vdd vdd sg13_lv_pmos w=128u l=1u ng=16
 XA1 d1 ta s1 s1 sg13_lv_pmos w=32u l=2u ng=4
 XB1 d2 tb s1 s1 sg13_lv_pmos w=32u l=2u ng=4
-XT2 s2 vbp vdd vdd sg13_lv_pmos w=8.08u l=1u ng=4
+XT2 s2 tg vdd vdd sg13_lv_pmos w=128.32u l=1u ng=16
 XA2 d1 vp s2 s2 sg13_lv_pmos w=32u l=2u ng=4
 XB2 d2 vn s2 s2 sg13_lv_pmos w=32u l=2u ng=4
-XM1 d1 d1 vss vss sg13_lv_nmos w=16u l=4u ng=2
-XM2 d2 d1 vss vss sg13_lv_nmos w=16u l=4u ng=2
+XM1 d1 d1 vss vss sg13_lv_nmos w=32u l=8u ng=4
+XM2 d2 d1 vss vss sg13_lv_nmos w=32u l=8u ng=4
 
 * OUTPUT STAGE
 * A second pair on d1 and d2, so the output branch carries the current that d1 sets and
 * the first stage needs no offset to hold vtl anywhere in its range.
-XO1 pd d1 vss vss sg13_lv_nmos w=8u l=4u
-XP1 pd pd vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-XO vtl d2 vss vss sg13_lv_nmos w=8u l=4u
-XOP vtl pd vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+XO1 pd d1 vss vss sg13_lv_nmos w=16u l=8u ng=2
+XP1 pd pd vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+XO vtl d2 vss vss sg13_lv_nmos w=16u l=8u ng=2
+XOP vtl pd vdd vdd sg13_lv_pmos w=32u l=4u ng=4
 
 * COMPENSATION
 * Miller capacitor with a nulling resistor across the output stage.
