@@ -38,8 +38,8 @@ BODY = """\
 VDD vdd 0 {{vdd}}
 IB vbp 0 {{iunit}}
 XB vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
-XHC vbp hc vdd 0 rail units=1
-XC vcm vcm hc 0 gm_neg k=1
+XHC vbp hc vdd 0 rail units=16
+XC vcm vcm hc 0 gm_neg k=16
 
 XG vbp vcm vtl vtlr vdd 0 vtlgen_open
 LB vtl vtlr 1e9

@@ -10,8 +10,8 @@ IB vbp 0 dc {iunit}
 VSTEP st 0 pwl(0 0 100n 0 101n 1)
 GSTEP vbp 0 st 0 {0.25*iunit}
 XB vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
-XHC vbp hc vdd 0 rail units=1
-XC vcm vcm hc 0 gm_neg k=1
+XHC vbp hc vdd 0 rail units=16
+XC vcm vcm hc 0 gm_neg k=16
 
 * UNIT GM PROBE
 * A gm_neg of k = 4 on its own rail and the MIM reference set the calibrated unit current.

@@ -41,7 +41,7 @@ XTD tg tg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XT1 s1 tg vdd vdd sg13_lv_pmos w=128u l=1u ng=16
 XA1 d1 ta s1 s1 sg13_lv_pmos w=32u l=2u ng=4
 XB1 d2 tb s1 s1 sg13_lv_pmos w=32u l=2u ng=4
-XT2 s2 tg vdd vdd sg13_lv_pmos w=128.32u l=1u ng=16
+XT2 s2 tg vdd vdd sg13_lv_pmos w=129.28u l=1u ng=16
 XA2 d1 vp s2 s2 sg13_lv_pmos w=32u l=2u ng=4
 XB2 d2 vn s2 s2 sg13_lv_pmos w=32u l=2u ng=4
 XM1 d1 d1 vss vss sg13_lv_nmos w=32u l=8u ng=4
