@@ -65,20 +65,20 @@ alter GSTEP gain = $&gstep
 * STEP
 tran 0.5n 600n 0 0.5n
 let gain = (v(xg.tb) - v(xg.ta))/(v(xg.vp) - v(xg.vn))
-meas tran gain_end avg gain from=580n to=600n
+meas tran gain_final avg gain from=580n to=600n
 meas tran gain_40 find gain at=141n
 meas tran gain_80 find gain at=181n
 meas tran vtl_end avg v(vtl) from=580n to=600n
 meas tran vtl_40 find v(vtl) at=141n
 meas tran vtl_before find v(vtl) at=99n
-let gain_err_40ns_pct = 100*(gain_40 - gain_end)/gain_end
-let gain_err_80ns_pct = 100*(gain_80 - gain_end)/gain_end
+let gain_err_40ns_pct = 100*(gain_40 - gain_final)/gain_final
+let gain_err_80ns_pct = 100*(gain_80 - gain_final)/gain_final
 let vtl_err_40ns_mv = 1000*(vtl_40 - vtl_end)
 let vtl_move_mv = 1000*(vtl_end - vtl_before)
 echo "gain_err_40ns_pct = $&gain_err_40ns_pct"
 echo "gain_err_80ns_pct = $&gain_err_80ns_pct"
 echo "vtl_err_40ns_mv = $&vtl_err_40ns_mv"
 echo "vtl_move_mv = $&vtl_move_mv"
-echo "gain_end = $&gain_end"
+echo "gain_end = $&gain_final"
 .endc
 .end

@@ -1,16 +1,16 @@
 .subckt vtlgen vbp vcm vtl vdd vss
 
 * RAIL
-XH vbp vr vdd vss rail units=10.8
+XH vbp vr vdd vss rail units=10.8  ; the units below, at the cells' current density
 
 * TEST LEVELS
 * vcm +/- 15 mV from matched source and sink currents through a resistor pair centred
 * on vcm. Only their difference reaches vcm.
-XIS vp vbp vdd vdd sg13_lv_pmos w=0.5u l=1u
-XRP vp vcm vss rppd w=0.5u l=11u b=0
+XIS vp vbp vdd vdd sg13_lv_pmos w=0.5u l=1u  ; a quarter unit
+XRP vp vcm vss rppd w=0.5u l=11u b=0  ; 15 mV at typ, 12 to 30 mV over corners
 XRN vcm vn vss rppd w=0.5u l=11u b=0
 XIM vm vbp vdd vdd sg13_lv_pmos w=0.5u l=1u
-XMD vm vm vss vss sg13_lv_nmos w=1u l=2u
+XMD vm vm vss vss sg13_lv_nmos w=1u l=2u  ; sink mirror, long for a small residue into vcm
 XMS vn vm vss vss sg13_lv_nmos w=1u l=2u
 
 * STAGE REPLICAS
@@ -19,7 +19,7 @@ XMS vn vm vss vss sg13_lv_nmos w=1u l=2u
 * copy's resistance sits in series with the trim and sets its strength.
 XSA vp ta vr vss gm_neg k=2.4
 XLA ta ta vr vss gm_neg k=2
-XTA ta vtl ra vss sg13_lv_nmos w=5.4u l=0.5u ng=2
+XTA ta vtl ra vss sg13_lv_nmos w=5.4u l=0.5u ng=2  ; same as gm_pos at k = 1
 XRA ra ra vr vss gm_neg k=1
 XSB vn tb vr vss gm_neg k=2.4
 XLB tb tb vr vss gm_neg k=2
@@ -32,33 +32,34 @@ XRB rb rb vr vss gm_neg k=1
 XBP bn vbp vdd vdd sg13_lv_pmos w=2u l=1u
 XBN bn bn vss vss sg13_lv_nmos w=2u l=2u
 XBM tg bn vss vss sg13_lv_nmos w=2u l=2u
-XTD tg tg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+XTD tg tg vdd vdd sg13_lv_pmos w=32u l=1u ng=4  ; weak inversion, low saturation voltage
 
 * ERROR AMPLIFIER
 * Two pairs with their own tails, summed at d1 and d2, balance at tb - ta = vp - vn.
 * A shared tail would compare the two common modes as well, and the replica's output
-* centre sits a few mV from vcm.
-XT1 s1 tg vdd vdd sg13_lv_pmos w=128u l=1u ng=16
-XA1 d1 ta s1 s1 sg13_lv_pmos w=32u l=2u ng=4
+* centre sits a few mV from vcm. The second tail is 1 % wider because the replica's
+* gain over +/- dV reads about 0.5 % above the small-signal gain of gm_pos.
+XT1 s1 tg vdd vdd sg13_lv_pmos w=128u l=1u ng=16  ; 4 units
+XA1 d1 ta s1 s1 sg13_lv_pmos w=32u l=2u ng=4  ; weak inversion, bulk on source for headroom
 XB1 d2 tb s1 s1 sg13_lv_pmos w=32u l=2u ng=4
-XT2 s2 tg vdd vdd sg13_lv_pmos w=129.28u l=1u ng=16
+XT2 s2 tg vdd vdd sg13_lv_pmos w=129.28u l=1u ng=16  ; 1 % over XT1, see below
 XA2 d1 vp s2 s2 sg13_lv_pmos w=32u l=2u ng=4
 XB2 d2 vn s2 s2 sg13_lv_pmos w=32u l=2u ng=4
-XM1 d1 d1 vss vss sg13_lv_nmos w=32u l=8u ng=4
+XM1 d1 d1 vss vss sg13_lv_nmos w=32u l=8u ng=4  ; long for gain
 XM2 d2 d1 vss vss sg13_lv_nmos w=32u l=8u ng=4
 
 * OUTPUT STAGE
 * A second pair on d1 and d2, so the output branch carries the current that d1 sets and
 * the first stage needs no offset to hold vtl anywhere in its range.
-XO1 pd d1 vss vss sg13_lv_nmos w=16u l=8u ng=2
-XP1 pd pd vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+XO1 pd d1 vss vss sg13_lv_nmos w=16u l=8u ng=2  ; half the mirror W/L, so d1 = d2 at balance
+XP1 pd pd vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; wide, keeps vtl linear up to 0.95 V at 1.14 V
 XO vtl d2 vss vss sg13_lv_nmos w=16u l=8u ng=2
 XOP vtl pd vdd vdd sg13_lv_pmos w=32u l=4u ng=4
 
 * COMPENSATION
 * Miller capacitor with a nulling resistor across the output stage.
-XCC d2 cz cap_cmim w=7u l=7u
-XRZ cz vtl vss rppd w=0.5u l=8u b=0
+XCC d2 cz cap_cmim w=7u l=7u  ; 60 deg at slow_cold
+XRZ cz vtl vss rppd w=0.5u l=8u b=0  ; about 1/gm of XO
 
 * WIRE ESTIMATE
 Cta ta vss 2f
