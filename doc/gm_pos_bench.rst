@@ -1,0 +1,201 @@
+Positive transconductor and its gain loop
+=========================================
+
+gm_pos is built of gm_neg units on the cell's rail. A first stage drives node t, which is loaded
+by a diode-connected inverter of the same kind, and a second stage of the same k as the gm_neg it
+must match drives the output. Because every device is a unit at the same current density, the
+first stage's gain is a size ratio and gm_pos/gm_neg holds over the corners. A triode NMOS on VTL
+beside the load takes off what the size ratio leaves above one. It returns to r, a diode copy of
+the trip point on the same rail, so it carries almost no DC current and does not move t.
+
+vtlgen measures the same first stage, load and trim device at k = 1 with its inputs at
+vcm + dV and vcm - dV and drives VTL until the difference of the two outputs equals the
+difference of the two inputs, a stage gain of exactly one. Every figure below is from the
+schematic.
+
+Ports
+-----
+
+=========  =====================  ==========  =============================================
+block      ports, in order        parameters  notes
+=========  =====================  ==========  =============================================
+gm_pos     in out vh vtl vss      k           vh is the cell's rail, vtl the filtered VTL
+vtlgen     vbp vcm vtl vdd vss    none        own rail inside, vtl drives the replica and
+                                              the filter's low-pass
+=========  =====================  ==========  =============================================
+
+gm_pos draws 6.4 units of rail current per k (stage 1 2.4, load 2, trip copy 1, stage 2 1), so a
+cell's ``rail`` gets ``units`` of 6.4 k more for its gm_pos. vtlgen's rail carries 10.8 units.
+
+Sizes
+-----
+
+=================  ===========================================  ==================================
+device             size (gm_pos, per k)                         reason
+=================  ===========================================  ==================================
+first stage        gm_neg, k = 2.4                              gain above one before the trim  
+load               gm_neg, k = 2, diode                         stage 2 a small part of Ct
+trip copy r        gm_neg, k = 1, diode                         copy resistance below the trim's
+trim               NMOS 5.4 um x 0.5 um, 2 fingers              vtl within 0.55 to 0.9 V
+second stage       gm_neg, k = 1                                matches gm_neg of the same k
+lead               2 x NMOS 5.2 um x 1 um in series through m   centres the residual phase    
+m bias             rppd 0.5 um x 100 um to vh                   corner of m far below the band
+=================  ===========================================  ==================================
+
+vtlgen uses the same replica at k = 1 for each side, a resistor pair of rppd 0.5 um x 11 um
+(dV = 15 mV at typ), two PMOS pairs of 32 um x 2 um with their own tails (128 um x 1 um), an NMOS
+mirror of 32 um x 8 um, a second pair of 16 um x 8 um with a PMOS mirror of 32 um x 4 um, and a
+Miller capacitor of 7 um x 7 um cap_cmim with an rppd nulling resistor.
+
+Testbenches
+-----------
+
+- ``gm_pos_ac`` (deck) puts gm_pos and gm_neg of k = 4 on one rail, holds their inputs and
+  outputs at that rail's trip point, and takes VTL from vtlgen through the filter's low-pass
+  (rppd 0.5 um x 40 um, cap_cmim 50 um x 50 um). It first reads ratio and phase at the nominal
+  unit current of 9 uA, then sets the unit current so that a unit's gm is 0.2354 mS times the
+  MIM capacitance against its typ value, which is what calibration does, and reads them again.
+- ``vtl_loop`` (command) opens the loop in a copy of vtlgen at the replica trim gates and loads
+  vtl with the calibration replica (gm_pos k = 8), the low-pass and four cells' gm_pos
+  (k = 3, 5, 7, 9), each on its own rail.
+- ``vtl_step`` (deck) steps the unit current by 25 % (16 LSB) with a 1 ns edge after the same
+  calibration of the unit current, and reads the replica's gain 40 ns and 80 ns later.
+
+vbp comes from a 2 um x 1 um PMOS diode fed by the unit current in every bench, and vcm from a
+diode-connected gm_neg of k = 16 on its own rail.
+
+Results
+-------
+
+gm_pos against gm_neg, ``gm_pos_ac``, schematic, k = 4:
+
+==========  ======  =====  =======  ========  =======  ========  ===========  ======  ========
+corner      unit    vtl    ratio    phase at  ratio    phase at  gm at        t rest  trim DC
+            (uA)    (V)    (%)      0.75 GHz  at 9 uA  9 uA      0.6 GHz (%)  (mV)    (nA)
+==========  ======  =====  =======  ========  =======  ========  ===========  ======  ========
+typ         9.04    0.744  +0.25    -1.14     +0.25    -1.20     -22.7        0.21    44
+slow_cold   14.24   0.897  -0.12    -2.59     +0.35    -0.98     -20.0        0.31    79
+slow_hot    18.62   0.820  +0.15    -3.35     +0.42    +0.18     -19.7        0.29    68
+fast_cold   6.83    0.652  -0.76    +2.87     -0.27    -1.11     -28.2        0.10    22
+fast_hot    8.91    0.562  -0.77    +1.33     -0.75    +1.01     -27.8        0.09    17
+==========  ======  =====  =======  ========  =======  ========  ===========  ======  ========
+
+Ratio and phase are gm_pos over gm_neg at 10 MHz and its phase at 0.75 GHz. The 0.6 GHz column
+is the real part of that ratio less one. The input capacitance of gm_pos is 4.7 to 4.8 times that
+of gm_neg and its output conductance 1.12 to 1.18 times, at every corner.
+
+MOS and MIM corners crossed, ``gm_pos_ac`` deck run by hand with the kit's corner libraries,
+schematic, calibrated unit current:
+
+=====================================  ======  =========  ===========
+case                                   unit    ratio (%)  phase (deg)
+                                       (uA)
+=====================================  ======  =========  ===========
+ss, 0 C, 1.14 V, res wcs, cap bcs      8.04    +0.37      +0.02
+ss, 0 C, 1.14 V, res bcs, cap bcs      8.04    +0.41      -0.03
+ff, 85 C, 1.32 V, res bcs, cap wcs     12.08   -0.09      -2.22
+ff, 85 C, 1.32 V, res wcs, cap wcs     12.07   +0.28      -2.35
+=====================================  ======  =========  ===========
+
+VTL loop, ``vtl_loop``, schematic:
+
+==========  ==========  =========  ===========  =======
+corner      unit (uA)   pm (deg)   ugf (MHz)    DC (dB)
+==========  ==========  =========  ===========  =======
+typ         9.21        67.6       3.38         34.5
+slow_cold   15.00       58.3       6.67         29.9
+slow_hot    19.62       60.5       5.63         29.0
+fast_cold   6.95        65.8       2.82         33.3
+fast_hot    9.07        68.0       2.30         30.2
+==========  ==========  =========  ===========  =======
+
+Step of 16 LSB, ``vtl_step``, schematic:
+
+==========  ==============  ==============  =============  =============
+corner      gain error at   gain error at   vtl error at   vtl move
+            40 ns (%)       80 ns (%)       40 ns (mV)     (mV)
+==========  ==============  ==============  =============  =============
+typ         +5.74           +9.89           -65.5          +20.9
+slow_cold   +4.36           +2.75           -35.0          +10.1
+slow_hot    +3.26           +3.18           -37.9          +12.2
+fast_cold   +5.09           +10.45          -53.3          +19.1
+fast_hot    +4.01           +9.22           -64.7          +25.7
+==========  ==============  ==============  =============  =============
+
+The typ run with the time step halved to 0.25 ns gives +5.740 % and -65.51 mV against +5.739 %
+and -65.50 mV.
+
+Five mismatch samples of ``gm_pos_ac`` at typ (schematic, calibrated unit current) give a ratio
+of -21.5 to +4.9 % (sigma 10.3 %), a replica gain error of -4.0 to +2.6 % (sigma 2.8 %) and a
+phase of -2.6 to +9.5 deg.
+
+What is met and what is not
+---------------------------
+
+- gm_pos/gm_neg holds within 0.8 % of one at the five corners, at 9 uA and at the calibrated
+  unit current, and within 0.41 % in the four crossed cases. This meets the 1 % target of DR-17.
+- The trim device carries 17 to 79 nA at a t offset of 0.1 to 0.3 mV, against 9 to 19 uA a unit,
+  which is the aim of DR-26.
+- The residual phase at 0.75 GHz misses the +/-0.5 deg target. At the nominal unit current it
+  spans -1.2 to +1.0 deg, and once the unit current follows the MIM it spans -3.4 to +2.9 deg.
+- VTL does not settle within one clock cycle. The replica's gain is 3 to 6 % off 40 ns after the
+  step, against 0.1 %.
+- The magnitude of gm_pos falls 20 to 28 % below gm_neg at 0.6 GHz, and its input capacitance
+  is 4.8 times larger. Neither is a target here, but both move the cells' w0 and Q.
+- Under mismatch the ratio is not held (sigma 10 %).
+
+Design failures and fixes
+-------------------------
+
+- **Lag at t with gm_neg units.** Node t carries the load's gate and the drains of 4.4 units per
+  k, so its pole sits near 1.2 GHz and gm_pos lags 32 to 37 deg at 0.75 GHz without a lead
+  (``gm_pos_ac``, lead shrunk to 0.2 um, calibrated current). A larger load lowers it only
+  slowly, because the load's own gate and drain capacitance set a floor. An early sweep at 9 uA
+  with a load of 2, 4 and 8 units per k gave 35, 30 and 28 deg. Short devices at t
+  (0.13 um, the same W/L) cut the lag to 15 to 18 deg, but their current against the 0.3 um
+  units changes from 0.24 to 0.73 over the corners at a fixed rail voltage, which puts the lag
+  and the untrimmed gain out of step with gm_neg. We kept 0.3 um units everywhere.
+- **Lead against lag (open).** The lead is two NMOS gates in series from in to out. With its
+  middle node at the rail the devices sit in moderate inversion. Biased from vdd instead they are
+  in strong inversion, but at the calibrated current the residual spread grew from 5.4 to
+  8.4 deg, so that was dropped.
+  The remaining spread does not come from the capacitances, which track. A capacitive lead adds
+  a fixed fraction of gm in quadrature, while the lag is a pole whose omega tau scales as 1/gm.
+  When calibration moves gm by 10 % with the MIM, omega tau moves from 0.66 by 10 %, and the sum
+  moves 2.6 deg. The crossed runs show it: the residual follows the MIM corner, not the MOS
+  corner. A residual within 0.5 deg needs omega tau near 0.3, a t pole near 2.5 GHz, which these
+  units cannot give.
+- **Four-input pair compares common modes.** With one tail for all four inputs, the 6 mV between
+  the replica's output centre and vcm moved the balance by 5 %, because a pair in weak inversion
+  splits its current exponentially. Each pair now has its own tail.
+- **Shared trip copy.** With one copy r for both replica sides, the two trim currents cancel in r
+  and the replica saw a stronger trim than gm_pos, whose r moves with t. The DUT then read 2 %
+  off the replica. Each side now has its own copy of k = 1, and r in gm_pos has no decoupling,
+  so that both behave alike from DC through the band.
+- **Output stage offset.** A single NMOS output stage fed by a vbp mirror needed a d2 different
+  from d1 by up to 42 mV, which divided by the first stage's gain of 20 left 2 to 5 % of gain
+  error that changed with the corner. The output stage is now a second pair on d1 and d2 with a
+  PMOS mirror, so the first stage needs no offset at any vtl.
+- **Tails in triode at the slow corners.** At slow_hot and 18.6 uA a unit, vbp falls to 0.26 V
+  and the vbp-gated tails kept 0.11 V against 0.2 V needed, so the two pairs' currents differed
+  by 3.5 %. The tails now take their gate from a wide PMOS diode in weak inversion.
+- **Test level.** dV scales with the unit current and the rppd corner. At 25 mV nominal it
+  reached 54 mV at slow_hot, where the replica's gain over +/- dV differs from its small-signal
+  gain. We set 15 mV. The remaining difference, about 0.5 %, is
+  taken out by making the second pair's tail 1 % wider.
+- **Bias points between rails.** With its input at vcm from another rail, the bench's gm_pos sat
+  3 to 6 mV off its own trip point. Its second stage then worked off trip, which cost 1 % of gain,
+  and the trim carried 300 to 800 nA. In a cell every gm_pos input sits at its rail's trip
+  point, so the bench now holds the inputs there. The result is that the ratio depends on the
+  trip points of different rails agreeing within about 2 mV (0.2 % a mV here), so each rail's
+  ``units`` must match its devices, as vtlgen's 10.8 does.
+- **Slow step (open).** After the current step vbp settles with a 60 ns time constant in the
+  bench (one 2 um diode against about 160 header units), and every rail follows it. The loop,
+  with 2.3 to 6.7 MHz of bandwidth, moves vtl 35 to 65 mV the wrong way while the pairs' tail
+  currents and common modes change, and the replica's gain is 3 to 10 % off for 100 ns or more.
+  A faster amplifier (3.7 to 11 MHz) cut that to 1.3 to 3.5 % but lost the DC accuracy (replica
+  +1.2 % at slow_cold), so we kept the accurate one. A fix needs a stiffer vbp from idac, a small
+  fast rail for vtlgen and more loop bandwidth.
+- **Mismatch (open).** The k = 1 replica and a 15 mV test level put the amplifier's offset at
+  about 3 % of gain a mV, and the replica does not represent gm_pos under mismatch. A replica of
+  several units a side, a larger dV with a linearised pair, or chopping is needed.
