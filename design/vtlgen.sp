@@ -26,40 +26,50 @@ XLB tb tb vr vss gm_neg k=2
 XTB tb vtl rb vss sg13_lv_nmos w=5.4u l=0.5u ng=2
 XRB rb rb vr vss gm_neg k=1
 
-* TAIL BIAS
-* A wide diode sets the tails' gate, so they keep about 0.1 V of saturation at 1.14 V with
-* the inputs at 0.47 V. Tails in triode would split their current by common mode.
-XBP bn vbp vdd vdd sg13_lv_pmos w=2u l=1u
+* AMPLIFIER BIAS
+* The amplifier's current comes from vbp through a low-pass of about 0.3 us, so a code step
+* does not move the amplifier's bias, and with it its offset, inside the cycle. A wide diode
+* sets the tails' gate, so the tails stay saturated at 1.14 V with the inputs at 0.47 V.
+* Tails in triode would split their current by common mode.
+XRB vbp vbpf vss rppd w=0.5u l=100u b=0
+XCB vdd vbpf vdd vdd sg13_lv_pmos w=20u l=20u ng=2  ; gate capacitance to vdd
+XBP bn vbpf vdd vdd sg13_lv_pmos w=2u l=1u  ; one unit
 XBN bn bn vss vss sg13_lv_nmos w=2u l=2u
 XBM tg bn vss vss sg13_lv_nmos w=2u l=2u
-XTD tg tg vdd vdd sg13_lv_pmos w=32u l=1u ng=4  ; weak inversion, low saturation voltage
+XTD tg tg vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4  ; weak inversion, low saturation voltage
 
 * ERROR AMPLIFIER
 * Two pairs with their own tails, summed at d1 and d2, balance at tb - ta = vp - vn.
 * A shared tail would compare the two common modes as well, and the replica's output
-* centre sits a few mV from vcm. The second tail is 1 % wider because the replica's
-* gain over +/- dV reads about 0.5 % above the small-signal gain of gm_pos.
-XT1 s1 tg vdd vdd sg13_lv_pmos w=128u l=1u ng=16  ; 4 units
-XA1 d1 ta s1 s1 sg13_lv_pmos w=32u l=2u ng=4  ; weak inversion, bulk on source for headroom
-XB1 d2 tb s1 s1 sg13_lv_pmos w=32u l=2u ng=4
-XT2 s2 tg vdd vdd sg13_lv_pmos w=129.28u l=1u ng=16  ; 1 % over XT1, see below
-XA2 d1 vp s2 s2 sg13_lv_pmos w=32u l=2u ng=4
-XB2 d2 vn s2 s2 sg13_lv_pmos w=32u l=2u ng=4
-XM1 d1 d1 vss vss sg13_lv_nmos w=32u l=8u ng=4  ; long for gain
-XM2 d2 d1 vss vss sg13_lv_nmos w=32u l=8u ng=4
+* centre sits a few mV from vcm. The second tail is 0.5 % wider because the replica's
+* gain over +/- dV reads about that much above the small-signal gain of gm_pos.
+XT1 s1 tg vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4  ; one unit
+XA1 d1 ta s1 s1 sg13_lv_pmos w=64u l=1u ng=8  ; weak inversion, bulk on source for headroom
+XB1 d2 tb s1 s1 sg13_lv_pmos w=64u l=1u ng=8
+XT2 s2 tg vdd vdd sg13_lv_pmos w=32.16u l=0.5u ng=4
+XA2 d1 vp s2 s2 sg13_lv_pmos w=64u l=1u ng=8
+XB2 d2 vn s2 s2 sg13_lv_pmos w=64u l=1u ng=8
+XM1 d1 d1 vss vss sg13_lv_nmos w=16u l=4u ng=2
+XM2 d2 d1 vss vss sg13_lv_nmos w=16u l=4u ng=2
 
 * OUTPUT STAGE
-* A second pair on d1 and d2, so the output branch carries the current that d1 sets and
-* the first stage needs no offset to hold vtl anywhere in its range.
-XO1 pd d1 vss vss sg13_lv_nmos w=16u l=8u ng=2  ; half the mirror W/L, so d1 = d2 at balance
-XP1 pd pd vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; wide, keeps vtl linear up to 0.95 V at 1.14 V
-XO vtl d2 vss vss sg13_lv_nmos w=16u l=8u ng=2
+* A second pair on d1 and d2 with a PMOS mirror, so the first stage needs no offset to
+* hold vtl anywhere in its range. XO1 and XO only have to match each other. The NMOS side
+* is cascoded from cb, two diode drops, for DC gain without a slower vtl node.
+XCP cb vbpf vdd vdd sg13_lv_pmos w=2u l=1u
+XCD1 cb cb cm vss sg13_lv_nmos w=4u l=1u
+XCD2 cm cm vss vss sg13_lv_nmos w=4u l=1u
+XO1 po d1 vss vss sg13_lv_nmos w=8u l=2u  ; about one unit at d1
+XOC1 pd cb po vss sg13_lv_nmos w=16u l=0.5u ng=2
+XP1 pd pd vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; saturated to vtl of 0.95 V at 1.14 V
+XO vo d2 vss vss sg13_lv_nmos w=8u l=2u
+XOC vtl cb vo vss sg13_lv_nmos w=16u l=0.5u ng=2
 XOP vtl pd vdd vdd sg13_lv_pmos w=32u l=4u ng=4
 
 * COMPENSATION
 * Miller capacitor with a nulling resistor across the output stage.
-XCC d2 cz cap_cmim w=7u l=7u  ; 60 deg at slow_cold
-XRZ cz vtl vss rppd w=0.5u l=8u b=0  ; about 1/gm of XO
+XCC d2 cz cap_cmim w=4u l=4u  ; 57 deg at slow_cold
+XRZ cz vtl vss rppd w=0.5u l=8u b=0
 
 * WIRE ESTIMATE
 Cta ta vss 2f
