@@ -9,8 +9,8 @@ IB vbp 0 {iunit}
 XB vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
 
 * TRIP POINT
-* Sixteen units put the vcm rail at a 15 ns time constant, as a reference must settle
-* within one clock cycle.
+* Sixteen units settle the vcm rail sixteen times faster than one, as a reference must
+* settle within one clock cycle.
 XHC vbp hc vdd 0 rail units=16
 XC vcm vcm hc 0 gm_neg k=16
 

@@ -42,10 +42,12 @@ lead               2 x NMOS 5.2 um x 1 um in series through m   centres the resi
 m bias             rppd 0.5 um x 100 um to vh                   corner of m far below the band
 =================  ===========================================  ==================================
 
-vtlgen uses the same replica at k = 1 for each side, a resistor pair of rppd 0.5 um x 11 um
-(dV = 15 mV at typ), two PMOS pairs of 32 um x 2 um with their own tails (128 um x 1 um), an NMOS
-mirror of 32 um x 8 um, a second pair of 16 um x 8 um with a PMOS mirror of 32 um x 4 um, and a
-Miller capacitor of 7 um x 7 um cap_cmim with an rppd nulling resistor.
+vtlgen uses the same replica at k = 1 for each side and a resistor pair of rppd
+0.5 um x 11 um (dV = 15 mV at typ). The error amplifier has two PMOS pairs of 64 um x 1 um with
+their own one-unit tails, an NMOS mirror of 16 um x 4 um, and an output pair of 8 um x 2 um with
+NMOS cascodes and a PMOS mirror of 32 um x 4 um. A Miller capacitor of 4 um x 4 um cap_cmim with
+an rppd nulling resistor compensates it. The amplifier's bias comes from vbp through a low-pass of
+about 0.3 us.
 
 Testbenches
 -----------
@@ -73,11 +75,11 @@ gm_pos against gm_neg, ``gm_pos_ac``, schematic, k = 4:
 corner      unit    vtl    ratio    phase at  ratio    phase at  gm at        t rest  trim DC
             (uA)    (V)    (%)      0.75 GHz  at 9 uA  9 uA      0.6 GHz (%)  (mV)    (nA)
 ==========  ======  =====  =======  ========  =======  ========  ===========  ======  ========
-typ         9.04    0.744  +0.25    -1.14     +0.25    -1.20     -22.7        0.21    44
-slow_cold   14.24   0.897  -0.12    -2.59     +0.35    -0.98     -20.0        0.31    79
-slow_hot    18.62   0.820  +0.15    -3.35     +0.42    +0.18     -19.7        0.29    68
-fast_cold   6.83    0.652  -0.76    +2.87     -0.27    -1.11     -28.2        0.10    22
-fast_hot    8.91    0.562  -0.77    +1.33     -0.75    +1.01     -27.8        0.09    17
+typ         9.04    0.747  -0.26    -0.90     -0.26    -0.96     -23.1        0.20    46
+slow_cold   14.25   0.897  -0.05    -2.62     -0.51    -0.55     -19.9        0.31    79
+slow_hot    18.62   0.818  +0.44    -3.46     -0.34    +0.65     -19.4        0.29    66
+fast_cold   6.83    0.650  -0.51    +2.72     -0.23    -1.12     -28.0        0.10    22
+fast_hot    8.92    0.558  -0.32    +1.07     -0.31    +0.77     -27.4        0.09    16
 ==========  ======  =====  =======  ========  =======  ========  ===========  ======  ========
 
 Ratio and phase are gm_pos over gm_neg at 10 MHz and its phase at 0.75 GHz. The 0.6 GHz column
@@ -91,10 +93,10 @@ schematic, calibrated unit current:
 case                                   unit    ratio (%)  phase (deg)
                                        (uA)
 =====================================  ======  =========  ===========
-ss, 0 C, 1.14 V, res wcs, cap bcs      8.04    +0.37      +0.02
-ss, 0 C, 1.14 V, res bcs, cap bcs      8.04    +0.41      -0.03
-ff, 85 C, 1.32 V, res bcs, cap wcs     12.08   -0.09      -2.22
-ff, 85 C, 1.32 V, res wcs, cap wcs     12.07   +0.28      -2.35
+ss, 0 C, 1.14 V, res wcs, cap bcs      8.05    -0.58      +0.53
+ss, 0 C, 1.14 V, res bcs, cap bcs      8.05    -0.73      +0.59
+ff, 85 C, 1.32 V, res bcs, cap wcs     12.09   +0.05      -2.28
+ff, 85 C, 1.32 V, res wcs, cap wcs     12.09   +0.39      -2.40
 =====================================  ======  =========  ===========
 
 VTL loop, ``vtl_loop``, schematic:
@@ -102,11 +104,11 @@ VTL loop, ``vtl_loop``, schematic:
 ==========  ==========  =========  ===========  =======
 corner      unit (uA)   pm (deg)   ugf (MHz)    DC (dB)
 ==========  ==========  =========  ===========  =======
-typ         9.21        67.6       3.38         34.5
-slow_cold   15.00       58.3       6.67         29.9
-slow_hot    19.62       60.5       5.63         29.0
-fast_cold   6.95        65.8       2.82         33.3
-fast_hot    9.07        68.0       2.30         30.2
+typ         9.21        79.7       6.32         47.4
+slow_cold   15.00       57.0       15.5         44.4
+slow_hot    19.63       59.3       14.2         43.1
+fast_cold   6.95        82.0       4.89         48.1
+fast_hot    9.08        86.4       3.90         45.1
 ==========  ==========  =========  ===========  =======
 
 Step of 16 LSB, ``vtl_step``, schematic:
@@ -115,34 +117,38 @@ Step of 16 LSB, ``vtl_step``, schematic:
 corner      gain error at   gain error at   vtl error at   vtl move
             40 ns (%)       80 ns (%)       40 ns (mV)     (mV)
 ==========  ==============  ==============  =============  =============
-typ         +5.74           +9.89           -65.5          +20.9
-slow_cold   +4.36           +2.75           -35.0          +10.1
-slow_hot    +3.26           +3.18           -37.9          +12.2
-fast_cold   +5.09           +10.45          -53.3          +19.1
-fast_hot    +4.01           +9.22           -64.7          +25.7
+typ         +0.125          +0.64           -19.5          +17.1
+slow_cold   +0.160          +0.32           -6.6           +4.6
+slow_hot    +0.133          +0.32           -8.1           +4.8
+fast_cold   +0.024          +0.72           -17.7          +15.6
+fast_hot    -0.156          +0.65           -22.4          +19.4
 ==========  ==============  ==============  =============  =============
 
-The typ run with the time step halved to 0.25 ns gives +5.740 % and -65.51 mV against +5.739 %
-and -65.50 mV.
+The gain error is that of the replica's measured gain against its value 500 ns after the step.
+The typ run with the time step halved to 0.25 ns gives +0.1246 % and -19.48 mV, the same to the
+digits shown.
 
 Five mismatch samples of ``gm_pos_ac`` at typ (schematic, calibrated unit current) give a ratio
-of -21.5 to +4.9 % (sigma 10.3 %), a replica gain error of -4.0 to +2.6 % (sigma 2.8 %) and a
-phase of -2.6 to +9.5 deg.
+of -14.7 to +5.1 % (sigma 8.0 %), a replica gain error of -9.3 to +5.5 % (sigma 6.8 %), a
+phase of -2.8 to +6.6 deg, t resting -12.6 to +6.4 mV off its trip point and up to 2.5 uA in the
+trim device.
 
 What is met and what is not
 ---------------------------
 
-- gm_pos/gm_neg holds within 0.8 % of one at the five corners, at 9 uA and at the calibrated
-  unit current, and within 0.41 % in the four crossed cases. This meets the 1 % target of DR-17.
-- The trim device carries 17 to 79 nA at a t offset of 0.1 to 0.3 mV, against 9 to 19 uA a unit,
-  which is the aim of DR-26.
+- gm_pos/gm_neg holds within 0.51 % of one at the five corners, at 9 uA and at the calibrated
+  unit current, and within 0.73 % in the four crossed cases. This meets the 1 % target of DR-17
+  at the corners, without mismatch.
+- The trim device carries 16 to 79 nA at a t offset of 0.1 to 0.3 mV, against 7 to 19 uA a unit,
+  which is the aim of DR-26. Under mismatch it carries up to 2.5 uA.
+- The loop's phase margin is 57 to 86 deg with the real load.
 - The residual phase at 0.75 GHz misses the +/-0.5 deg target. At the nominal unit current it
-  spans -1.2 to +1.0 deg, and once the unit current follows the MIM it spans -3.4 to +2.9 deg.
-- VTL does not settle within one clock cycle. The replica's gain is 3 to 6 % off 40 ns after the
-  step, against 0.1 %.
-- The magnitude of gm_pos falls 20 to 28 % below gm_neg at 0.6 GHz, and its input capacitance
+  spans -1.1 to +0.8 deg, and once the unit current follows the MIM it spans -3.5 to +2.7 deg.
+- VTL misses the settling target narrowly. The replica's gain is within 0.16 % 40 ns after the
+  step, against 0.1 %, and drifts to 0.3 to 0.7 % at 80 ns while the bench's vbp settles.
+- The magnitude of gm_pos falls 19 to 28 % below gm_neg at 0.6 GHz, and its input capacitance
   is 4.8 times larger. Neither is a target here, but both move the cells' w0 and Q.
-- Under mismatch the ratio is not held (sigma 10 %).
+- Under mismatch the ratio is not held (sigma 8 %).
 
 Design failures and fixes
 -------------------------
@@ -158,8 +164,7 @@ Design failures and fixes
 - **Lead against lag (open).** The lead is two NMOS gates in series from in to out. With its
   middle node at the rail the devices sit in moderate inversion. Biased from vdd instead they are
   in strong inversion, but at the calibrated current the residual spread grew from 5.4 to
-  8.4 deg, so that was dropped.
-  The remaining spread does not come from the capacitances, which track. A capacitive lead adds
+  8.4 deg, so that was dropped. The remaining spread does not come from the capacitances, which track. A capacitive lead adds
   a fixed fraction of gm in quadrature, while the lag is a pole whose omega tau scales as 1/gm.
   When calibration moves gm by 10 % with the MIM, omega tau moves from 0.66 by 10 %, and the sum
   moves 2.6 deg. The crossed runs show it: the residual follows the MIM corner, not the MOS
@@ -181,21 +186,29 @@ Design failures and fixes
   by 3.5 %. The tails now take their gate from a wide PMOS diode in weak inversion.
 - **Test level.** dV scales with the unit current and the rppd corner. At 25 mV nominal it
   reached 54 mV at slow_hot, where the replica's gain over +/- dV differs from its small-signal
-  gain. We set 15 mV. The remaining difference, about 0.5 %, is
-  taken out by making the second pair's tail 1 % wider.
+  gain. We set 15 mV. The remaining difference, about 0.5 %, is taken out by making the second
+  pair's tail 0.5 % wider.
 - **Bias points between rails.** With its input at vcm from another rail, the bench's gm_pos sat
   3 to 6 mV off its own trip point. Its second stage then worked off trip, which cost 1 % of gain,
   and the trim carried 300 to 800 nA. In a cell every gm_pos input sits at its rail's trip
   point, so the bench now holds the inputs there. The result is that the ratio depends on the
   trip points of different rails agreeing within about 2 mV (0.2 % a mV here), so each rail's
   ``units`` must match its devices, as vtlgen's 10.8 does.
-- **Slow step (open).** After the current step vbp settles with a 60 ns time constant in the
-  bench (one 2 um diode against about 160 header units), and every rail follows it. The loop,
-  with 2.3 to 6.7 MHz of bandwidth, moves vtl 35 to 65 mV the wrong way while the pairs' tail
-  currents and common modes change, and the replica's gain is 3 to 10 % off for 100 ns or more.
-  A faster amplifier (3.7 to 11 MHz) cut that to 1.3 to 3.5 % but lost the DC accuracy (replica
-  +1.2 % at slow_cold), so we kept the accurate one. A fix needs a stiffer vbp from idac, a small
-  fast rail for vtlgen and more loop bandwidth.
-- **Mismatch (open).** The k = 1 replica and a 15 mV test level put the amplifier's offset at
-  about 3 % of gain a mV, and the replica does not represent gm_pos under mismatch. A replica of
-  several units a side, a larger dV with a linearised pair, or chopping is needed.
+- **Slow step.** The first amplifier (two-stage, 2 to 7 MHz) left the replica's gain 3 to 6 %
+  off 40 ns after the step and 10 % off at 80 ns. An open-loop run with vtl held showed only a
+  0.5 % dip in the first 40 ns, so the loop made the error. The amplifier took its bias straight
+  from vbp, and the common-mode step at d1 and d2 drove vtl 35 to 65 mV the wrong way. The
+  amplifier's bias now comes through a 0.3 us low-pass, the tails and the output pair carry one
+  unit each with a cascoded output, and the Miller capacitor is smaller. The loop reaches 4 to
+  16 MHz and 43 to 48 dB, and the error at 40 ns is 0.02 to 0.16 %.
+- **Bias settling in the step bench (open).** vbp settles with a time constant of about 60 ns in
+  the bench, one 2 um diode against about 160 header units, and every rail and test current
+  follows it, so the replica's gain drifts to 0.3 to 0.7 % at 80 ns. With a diode and current 16
+  times larger, vbp and the rails step at once and the error at 40 ns grows to 1.3 %, because the
+  replica's rail and the test levels then move faster than the loop. A fix needs vtlgen's own
+  rail to settle as fast as the loop, which a 50 pF ``rail`` does not allow.
+- **Mismatch (open).** The replica is one unit a side, and gm_pos's own stage gain is a ratio of
+  small devices (2.4 and 2 units of 5.9 um x 0.3 um PMOS), so each gm_pos and the replica carry
+  independent gain errors of a few %, which one VTL cannot trim. Tails of 128 um x 2 um and input
+  devices of 128 um x 1 um moved the replica's sigma only from 6.8 to 5.6 %. A larger replica and
+  larger first-stage and load devices are needed, against the DR-24 budget of 0.5 % a cell.
