@@ -128,6 +128,10 @@ The gain error is that of the replica's measured gain against its value 500 ns a
 The typ run with the time step halved to 0.25 ns gives +0.1246 % and -19.48 mV, the same to the
 digits shown.
 
+A start-up run of the ``vtl_step`` deck by hand, with VDD ramped from 0 V over 1 us at a unit
+current of 9 uA, settles vtl at 0.767, 0.887 and 0.585 V and the replica's gain within +0.6 % of
+one at typ, slow_cold and fast_hot (schematic). vtl moves by less than 0.01 mV from 3 us to 6 us.
+
 Five mismatch samples of ``gm_pos_ac`` at typ (schematic, calibrated unit current) give a ratio
 of -14.7 to +5.1 % (sigma 8.0 %), a replica gain error of -9.3 to +5.5 % (sigma 6.8 %), a
 phase of -2.8 to +6.6 deg, t resting -12.6 to +6.4 mV off its trip point and up to 2.5 uA in the
