@@ -1,0 +1,218 @@
+Positive transconductor and its gain loop
+=========================================
+
+gm_pos is built of gm_neg units on the cell's rail. A first stage drives node t, which is loaded
+by a diode-connected inverter of the same kind, and a second stage of the same k as the gm_neg it
+must match drives the output. Because every device is a unit at the same current density, the
+first stage's gain is a size ratio and gm_pos/gm_neg holds over the corners. A triode NMOS on VTL
+beside the load takes off what the size ratio leaves above one. It returns to r, a diode copy of
+the trip point on the same rail, so it carries almost no DC current and does not move t.
+
+vtlgen measures the same first stage, load and trim device at k = 1 with its inputs at
+vcm + dV and vcm - dV and drives VTL until the difference of the two outputs equals the
+difference of the two inputs, a stage gain of exactly one. Every figure below is from the
+schematic.
+
+Ports
+-----
+
+=========  =====================  ==========  =============================================
+block      ports, in order        parameters  notes
+=========  =====================  ==========  =============================================
+gm_pos     in out vh vtl vss      k           vh is the cell's rail, vtl the filtered VTL
+vtlgen     vbp vcm vtl vdd vss    none        own rail inside, vtl drives the replica and
+                                              the filter's low-pass
+=========  =====================  ==========  =============================================
+
+gm_pos draws 6.4 units of rail current per k (stage 1 2.4, load 2, trip copy 1, stage 2 1), so a
+cell's ``rail`` gets ``units`` of 6.4 k more for its gm_pos. vtlgen's rail carries 10.8 units.
+
+Sizes
+-----
+
+=================  ===========================================  ==================================
+device             size (gm_pos, per k)                         reason
+=================  ===========================================  ==================================
+first stage        gm_neg, k = 2.4                              gain above one before the trim  
+load               gm_neg, k = 2, diode                         stage 2 a small part of Ct
+trip copy r        gm_neg, k = 1, diode                         copy resistance below the trim's
+trim               NMOS 5.4 um x 0.5 um, 2 fingers              vtl within 0.55 to 0.9 V
+second stage       gm_neg, k = 1                                matches gm_neg of the same k
+lead               2 x NMOS 5.2 um x 1 um in series through m   centres the residual phase    
+m bias             rppd 0.5 um x 100 um to vh                   corner of m far below the band
+=================  ===========================================  ==================================
+
+vtlgen uses the same replica at k = 1 for each side and a resistor pair of rppd
+0.5 um x 11 um (dV = 15 mV at typ). The error amplifier has two PMOS pairs of 64 um x 1 um with
+their own one-unit tails, an NMOS mirror of 16 um x 4 um, and an output pair of 8 um x 2 um with
+NMOS cascodes and a PMOS mirror of 32 um x 4 um. A Miller capacitor of 4 um x 4 um cap_cmim with
+an rppd nulling resistor compensates it. The amplifier's bias comes from vbp through a low-pass of
+about 0.3 us.
+
+Testbenches
+-----------
+
+- ``gm_pos_ac`` (deck) puts gm_pos and gm_neg of k = 4 on one rail, holds their inputs and
+  outputs at that rail's trip point, and takes VTL from vtlgen through the filter's low-pass
+  (rppd 0.5 um x 40 um, cap_cmim 50 um x 50 um). It first reads ratio and phase at the nominal
+  unit current of 9 uA, then sets the unit current so that a unit's gm is 0.2354 mS times the
+  MIM capacitance against its typ value, which is what calibration does, and reads them again.
+- ``vtl_loop`` (command) opens the loop in a copy of vtlgen at the replica trim gates and loads
+  vtl with the calibration replica (gm_pos k = 8), the low-pass and four cells' gm_pos
+  (k = 3, 5, 7, 9), each on its own rail.
+- ``vtl_step`` (deck) steps the unit current by 25 % (16 LSB) with a 1 ns edge after the same
+  calibration of the unit current, and reads the replica's gain 40 ns and 80 ns later.
+
+vbp comes from a 2 um x 1 um PMOS diode fed by the unit current in every bench, and vcm from a
+diode-connected gm_neg of k = 16 on its own rail.
+
+Results
+-------
+
+gm_pos against gm_neg, ``gm_pos_ac``, schematic, k = 4:
+
+==========  ======  =====  =======  ========  =======  ========  ===========  ======  ========
+corner      unit    vtl    ratio    phase at  ratio    phase at  gm at        t rest  trim DC
+            (uA)    (V)    (%)      0.75 GHz  at 9 uA  9 uA      0.6 GHz (%)  (mV)    (nA)
+==========  ======  =====  =======  ========  =======  ========  ===========  ======  ========
+typ         9.04    0.747  -0.26    -0.90     -0.26    -0.96     -23.1        0.20    46
+slow_cold   14.25   0.897  -0.05    -2.62     -0.51    -0.55     -19.9        0.31    79
+slow_hot    18.62   0.818  +0.44    -3.46     -0.34    +0.65     -19.4        0.29    66
+fast_cold   6.83    0.650  -0.51    +2.72     -0.23    -1.12     -28.0        0.10    22
+fast_hot    8.92    0.558  -0.32    +1.07     -0.31    +0.77     -27.4        0.09    16
+==========  ======  =====  =======  ========  =======  ========  ===========  ======  ========
+
+Ratio and phase are gm_pos over gm_neg at 10 MHz and its phase at 0.75 GHz. The 0.6 GHz column
+is the real part of that ratio less one. The input capacitance of gm_pos is 4.7 to 4.8 times that
+of gm_neg and its output conductance 1.12 to 1.18 times, at every corner.
+
+MOS and MIM corners crossed, ``gm_pos_ac`` deck run by hand with the kit's corner libraries,
+schematic, calibrated unit current:
+
+=====================================  ======  =========  ===========
+case                                   unit    ratio (%)  phase (deg)
+                                       (uA)
+=====================================  ======  =========  ===========
+ss, 0 C, 1.14 V, res wcs, cap bcs      8.05    -0.58      +0.53
+ss, 0 C, 1.14 V, res bcs, cap bcs      8.05    -0.73      +0.59
+ff, 85 C, 1.32 V, res bcs, cap wcs     12.09   +0.05      -2.28
+ff, 85 C, 1.32 V, res wcs, cap wcs     12.09   +0.39      -2.40
+=====================================  ======  =========  ===========
+
+VTL loop, ``vtl_loop``, schematic:
+
+==========  ==========  =========  ===========  =======
+corner      unit (uA)   pm (deg)   ugf (MHz)    DC (dB)
+==========  ==========  =========  ===========  =======
+typ         9.21        79.7       6.32         47.4
+slow_cold   15.00       57.0       15.5         44.4
+slow_hot    19.63       59.3       14.2         43.1
+fast_cold   6.95        82.0       4.89         48.1
+fast_hot    9.08        86.4       3.90         45.1
+==========  ==========  =========  ===========  =======
+
+Step of 16 LSB, ``vtl_step``, schematic:
+
+==========  ==============  ==============  =============  =============
+corner      gain error at   gain error at   vtl error at   vtl move
+            40 ns (%)       80 ns (%)       40 ns (mV)     (mV)
+==========  ==============  ==============  =============  =============
+typ         +0.125          +0.64           -19.5          +17.1
+slow_cold   +0.160          +0.32           -6.6           +4.6
+slow_hot    +0.133          +0.32           -8.1           +4.8
+fast_cold   +0.024          +0.72           -17.7          +15.6
+fast_hot    -0.156          +0.65           -22.4          +19.4
+==========  ==============  ==============  =============  =============
+
+The gain error is that of the replica's measured gain against its value 500 ns after the step.
+The typ run with the time step halved to 0.25 ns gives +0.1246 % and -19.48 mV, the same to the
+digits shown.
+
+A start-up run of the ``vtl_step`` deck by hand, with VDD ramped from 0 V over 1 us at a unit
+current of 9 uA, settles vtl at 0.767, 0.887 and 0.585 V and the replica's gain within +0.6 % of
+one at typ, slow_cold and fast_hot (schematic). vtl moves by less than 0.01 mV from 3 us to 6 us.
+
+Five mismatch samples of ``gm_pos_ac`` at typ (schematic, calibrated unit current) give a ratio
+of -14.7 to +5.1 % (sigma 8.0 %), a replica gain error of -9.3 to +5.5 % (sigma 6.8 %), a
+phase of -2.8 to +6.6 deg, t resting -12.6 to +6.4 mV off its trip point and up to 2.5 uA in the
+trim device.
+
+What is met and what is not
+---------------------------
+
+- gm_pos/gm_neg holds within 0.51 % of one at the five corners, at 9 uA and at the calibrated
+  unit current, and within 0.73 % in the four crossed cases. This meets the 1 % target of DR-17
+  at the corners, without mismatch.
+- The trim device carries 16 to 79 nA at a t offset of 0.1 to 0.3 mV, against 7 to 19 uA a unit,
+  which is the aim of DR-26. Under mismatch it carries up to 2.5 uA.
+- The loop's phase margin is 57 to 86 deg with the real load.
+- The residual phase at 0.75 GHz misses the +/-0.5 deg target. At the nominal unit current it
+  spans -1.1 to +0.8 deg, and once the unit current follows the MIM it spans -3.5 to +2.7 deg.
+- VTL misses the settling target narrowly. The replica's gain is within 0.16 % 40 ns after the
+  step, against 0.1 %, and drifts to 0.3 to 0.7 % at 80 ns while the bench's vbp settles.
+- The magnitude of gm_pos falls 19 to 28 % below gm_neg at 0.6 GHz, and its input capacitance
+  is 4.8 times larger. Neither is a target here, but both move the cells' w0 and Q.
+- Under mismatch the ratio is not held (sigma 8 %).
+
+Design failures and fixes
+-------------------------
+
+- **Lag at t with gm_neg units.** Node t carries the load's gate and the drains of 4.4 units per
+  k, so its pole sits near 1.2 GHz and gm_pos lags 32 to 37 deg at 0.75 GHz without a lead
+  (``gm_pos_ac``, lead shrunk to 0.2 um, calibrated current). A larger load lowers it only
+  slowly, because the load's own gate and drain capacitance set a floor. An early sweep at 9 uA
+  with a load of 2, 4 and 8 units per k gave 35, 30 and 28 deg. Short devices at t
+  (0.13 um, the same W/L) cut the lag to 15 to 18 deg, but their current against the 0.3 um
+  units changes from 0.24 to 0.73 over the corners at a fixed rail voltage, which puts the lag
+  and the untrimmed gain out of step with gm_neg. We kept 0.3 um units everywhere.
+- **Lead against lag (open).** The lead is two NMOS gates in series from in to out. With its
+  middle node at the rail the devices sit in moderate inversion. Biased from vdd instead they are
+  in strong inversion, but at the calibrated current the residual spread grew from 5.4 to
+  8.4 deg, so that was dropped. The remaining spread does not come from the capacitances, which track. A capacitive lead adds
+  a fixed fraction of gm in quadrature, while the lag is a pole whose omega tau scales as 1/gm.
+  When calibration moves gm by 10 % with the MIM, omega tau moves from 0.66 by 10 %, and the sum
+  moves 2.6 deg. The crossed runs show it: the residual follows the MIM corner, not the MOS
+  corner. A residual within 0.5 deg needs omega tau near 0.3, a t pole near 2.5 GHz, which these
+  units cannot give.
+- **Four-input pair compares common modes.** With one tail for all four inputs, the 6 mV between
+  the replica's output centre and vcm moved the balance by 5 %, because a pair in weak inversion
+  splits its current exponentially. Each pair now has its own tail.
+- **Shared trip copy.** With one copy r for both replica sides, the two trim currents cancel in r
+  and the replica saw a stronger trim than gm_pos, whose r moves with t. The DUT then read 2 %
+  off the replica. Each side now has its own copy of k = 1, and r in gm_pos has no decoupling,
+  so that both behave alike from DC through the band.
+- **Output stage offset.** A single NMOS output stage fed by a vbp mirror needed a d2 different
+  from d1 by up to 42 mV, which divided by the first stage's gain of 20 left 2 to 5 % of gain
+  error that changed with the corner. The output stage is now a second pair on d1 and d2 with a
+  PMOS mirror, so the first stage needs no offset at any vtl.
+- **Tails in triode at the slow corners.** At slow_hot and 18.6 uA a unit, vbp falls to 0.26 V
+  and the vbp-gated tails kept 0.11 V against 0.2 V needed, so the two pairs' currents differed
+  by 3.5 %. The tails now take their gate from a wide PMOS diode in weak inversion.
+- **Test level.** dV scales with the unit current and the rppd corner. At 25 mV nominal it
+  reached 54 mV at slow_hot, where the replica's gain over +/- dV differs from its small-signal
+  gain. We set 15 mV. The remaining difference, about 0.5 %, is taken out by making the second
+  pair's tail 0.5 % wider.
+- **Bias points between rails.** With its input at vcm from another rail, the bench's gm_pos sat
+  3 to 6 mV off its own trip point. Its second stage then worked off trip, which cost 1 % of gain,
+  and the trim carried 300 to 800 nA. In a cell every gm_pos input sits at its rail's trip
+  point, so the bench now holds the inputs there. The result is that the ratio depends on the
+  trip points of different rails agreeing within about 2 mV (0.2 % a mV here), so each rail's
+  ``units`` must match its devices, as vtlgen's 10.8 does.
+- **Slow step.** The first amplifier (two-stage, 2 to 7 MHz) left the replica's gain 3 to 6 %
+  off 40 ns after the step and 10 % off at 80 ns. An open-loop run with vtl held showed only a
+  0.5 % dip in the first 40 ns, so the loop made the error. The amplifier took its bias straight
+  from vbp, and the common-mode step at d1 and d2 drove vtl 35 to 65 mV the wrong way. The
+  amplifier's bias now comes through a 0.3 us low-pass, the tails and the output pair carry one
+  unit each with a cascoded output, and the Miller capacitor is smaller. The loop reaches 4 to
+  16 MHz and 43 to 48 dB, and the error at 40 ns is 0.02 to 0.16 %.
+- **Bias settling in the step bench (open).** vbp settles with a time constant of about 60 ns in
+  the bench, one 2 um diode against about 160 header units, and every rail and test current
+  follows it, so the replica's gain drifts to 0.3 to 0.7 % at 80 ns. With a diode and current 16
+  times larger, vbp and the rails step at once and the error at 40 ns grows to 1.3 %, because the
+  replica's rail and the test levels then move faster than the loop. A fix needs vtlgen's own
+  rail to settle as fast as the loop, which a 50 pF ``rail`` does not allow.
+- **Mismatch (open).** The replica is one unit a side, and gm_pos's own stage gain is a ratio of
+  small devices (2.4 and 2 units of 5.9 um x 0.3 um PMOS), so each gm_pos and the replica carry
+  independent gain errors of a few %, which one VTL cannot trim. Tails of 128 um x 2 um and input
+  devices of 128 um x 1 um moved the replica's sigma only from 6.8 to 5.6 %. A larger replica and
+  larger first-stage and load devices are needed, against the DR-24 budget of 0.5 % a cell.
