@@ -1,16 +1,4 @@
 .subckt gm_pos in out vh vtl vss k=1
-<<<<<<< HEAD
-
-* FIRST STAGE
-XS1 in t vh vss gm_neg k={2*k}
-
-* LOAD
-* A diode-connected inverter of the same size makes the stage gain a device ratio.
-XL t t vh vss gm_neg k={2*k}
-
-* SECOND STAGE
-XS2 t out vh vss gm_neg k={k}
-=======
 .param ntrim={max(1,floor(2*k+0.5))}
 .param wtrim={ntrim*floor(5.4u*k/ntrim/10n+0.5)*10n}
 .param nlead={max(1,floor(k+0.5))}
@@ -40,7 +28,6 @@ XS2 t out vh vss gm_neg k={k}
 XC1 in m in vss sg13_lv_nmos w={wlead} l=1u ng={nlead}  ; lead set for zero phase at typ
 XC2 out m out vss sg13_lv_nmos w={wlead} l=1u ng={nlead}
 XRM m vh vss rppd w=0.5u l=100u b=0  ; corner of m far below the band
->>>>>>> gmpos
 
 * WIRE ESTIMATE
 Ct t vss 3f
