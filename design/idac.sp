@@ -2,75 +2,85 @@
 
 * REFERENCE
 XREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2  ; load of the bias block, keep as drawn
-XMR gp iref vss vss sg13_lv_nmos w=1u l=1u ng=1  ; 5 uA into the unit diode
-XPD gp gp vdd vdd sg13_lv_pmos w=29u l=2u ng=29  ; 29 units, 0.18 uA each
+XMR gp iref vss vss sg13_lv_nmos w=2u l=1u ng=1  ; 10 uA at typ
+XPD gp gp vdd vdd sg13_lv_pmos w=30u l=2u ng=15  ; 15 units, 0.67 uA each
 
-* FIXED 0.7 SHARE
-* I(y) is 63 + D units of about 0.18 uA, so code 32 gives 17.4 uA.
-XBF sf gp vdd vdd sg13_lv_pmos w=63u l=2u ng=63  ; 63 units
-XYF sf vss y vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; always on, matches the bit switches
-
-* BINARY BRANCHES
-XB0 s0 gp vdd vdd sg13_lv_pmos w=1u l=2u ng=1  ; 1 unit
-XY0 s0 dn0 y vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XZ0 s0 d0 vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* MANTISSA
+* I(y) is 60 + m units, m = d3..d0, so one step is 1/60 of the segment's first code.
+* Every unit stays on and is steered to y or dumped, which keeps gp quiet on a code step.
+XBF sf gp vdd vdd sg13_lv_pmos w=120u l=2u ng=60  ; 60 units
+XYF sf vss y vdd sg13_lv_pmos w=60u l=0.13u ng=60  ; always on, same drop as the bit switches
+XB0 s0 gp vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+XY0 s0 dn0 y vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XZ0 s0 d0 vss vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XIP0 dn0 d0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XIN0 dn0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XB1 s1 gp vdd vdd sg13_lv_pmos w=2u l=2u ng=2  ; 2 units
-XY1 s1 dn1 y vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XZ1 s1 d1 vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XB1 s1 gp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+XY1 s1 dn1 y vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XZ1 s1 d1 vss vdd sg13_lv_pmos w=2u l=0.13u ng=2
 XIP1 dn1 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XIN1 dn1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XB2 s2 gp vdd vdd sg13_lv_pmos w=4u l=2u ng=4  ; 4 units
-XY2 s2 dn2 y vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XZ2 s2 d2 vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XB2 s2 gp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+XY2 s2 dn2 y vdd sg13_lv_pmos w=4u l=0.13u ng=4
+XZ2 s2 d2 vss vdd sg13_lv_pmos w=4u l=0.13u ng=4
 XIP2 dn2 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XIN2 dn2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XB3 s3 gp vdd vdd sg13_lv_pmos w=8u l=2u ng=8  ; 8 units
-XY3 s3 dn3 y vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XZ3 s3 d3 vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XB3 s3 gp vdd vdd sg13_lv_pmos w=16u l=2u ng=8
+XY3 s3 dn3 y vdd sg13_lv_pmos w=8u l=0.13u ng=8
+XZ3 s3 d3 vss vdd sg13_lv_pmos w=8u l=0.13u ng=8
 XIP3 dn3 d3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XIN3 dn3 d3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XB4 s4 gp vdd vdd sg13_lv_pmos w=16u l=2u ng=16  ; 16 units
-XY4 s4 dn4 y vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XZ4 s4 d4 vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XIP4 dn4 d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XIN4 dn4 d4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XB5 s5 gp vdd vdd sg13_lv_pmos w=32u l=2u ng=32  ; 32 units
-XY5 s5 dn5 y vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XZ5 s5 d5 vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XIP5 dn5 d5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XIN5 dn5 d5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* VBP LOOP
-* The replica current is copied into y against the DAC current, and y drives the output stage.
-XRR n n vbp vdd vss gm_neg k=1  ; diode-connected unit replica
-XNM y n vss vss sg13_lv_nmos w=0.59u l=0.3u ng=1  ; copy of the replica NMOS
-XNO vbp y vss vss sg13_lv_nmos w=1u l=1u ng=1  ; output stage, long so y sits near n and the copy is exact
-XRO vdd vbp vss rppd w=0.5u l=43u b=1  ; 45 kohm pull-up
-XCC vbp y cap_cmim w=4.5u l=4.5u  ; Miller compensation, 30 fF
+* SEGMENT DECODE
+* t1 = d5 or d4, t2 = d5, t3 = d5 and d4, each with its complement.
+XO1P a1 d5 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1  ; nor
+XO2P t1n d4 a1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XO1N t1n d5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XO2N t1n d4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT1P t1 t1n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT1N t1 t1n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XA1P t3n d5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; nand
+XA2P t3n d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XA1N t3n d5 a3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XA2N a3 d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XT3P t3 t3n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT3N t3 t3n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT2P t2n d5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT2N t2n d5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* SEGMENT GAIN
+* The output is I(y) times 1, 1.242, 1.533 or 1.9. Each segment ratio is the mantissa's span
+* plus one step as measured, not 1 + 16/60, because output conductance of the NMOS mirror
+* and the headers takes about 2 % off each segment's span.
+XND y y vss vss sg13_lv_nmos w=30u l=2u ng=30  ; 30 units
+XG0 o0 y vss vss sg13_lv_nmos w=30u l=2u ng=30  ; always to vbp
+XS0 vbp vdd o0 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XG1 o1 y vss vss sg13_lv_nmos w=7.25u l=2u ng=7
+XS1 vbp t1 o1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XR1 vdd t1n o1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XG2 o2 y vss vss sg13_lv_nmos w=8.75u l=2u ng=9
+XS2 vbp d5 o2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XR2 vdd t2n o2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XG3 o3 y vss vss sg13_lv_nmos w=11u l=2u ng=11
+XS3 vbp t3 o3 vss sg13_lv_nmos w=1.4u l=0.13u ng=1
+XR3 vdd t3n o3 vss sg13_lv_nmos w=1.4u l=0.13u ng=1
+
+* MASTER
+* Eight header units, so every rail unit carries one eighth of the master current.
+XM vbp vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 
 * VCM
-XRV vcm vcm vbp vdd vss gm_neg k=1  ; trip point of a unit
-XCV vcm vss cap_cmim w=36u l=36u  ; 2 pF decoupling for the reset switches
+* Trip point of eight units on a rail of their own, fed from their own header. The rail has
+* no decoupling, so vcm follows a code step within a few ns.
+XHV hv vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+XDV vcm vcm hv vss gm_neg k=8
+XCV vcm vss cap_cmim w=36u l=36u  ; 2 pF for the reset switches
 
-* VTL LOOP
-* Replica of the gm_pos first stage and load at k = 0.5, its node t forced to vcm.
-XVS vcm tr vbp vdd vss gm_neg k=1  ; first stage at k = 0.5
-XVF vdd vtl tr vss sg13_lv_nmos w=4u l=0.13u ng=2  ; follower, half of gm_pos
-XVD tr tr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; diode, half of gm_pos
-XA1 a1 tr ta vss sg13_lv_nmos w=2u l=1u ng=2  ; error pair
-XA2 o1 vcm ta vss sg13_lv_nmos w=2u l=1u ng=2
-XAL1 a1 a1 vdd vdd sg13_lv_pmos w=0.7u l=1u ng=1  ; mirror load, a1 near o1 to avoid offset
-XAL2 o1 a1 vdd vdd sg13_lv_pmos w=0.7u l=1u ng=1
-XAT ta iref vss vss sg13_lv_nmos w=1u l=1u ng=1  ; 5 uA tail
-XTO vtl o1 vss vss sg13_lv_nmos w=0.9u l=2u ng=1  ; output stage, o1 near a1 keeps the pair offset small
-XTL vtl gp vdd vdd sg13_lv_pmos w=60u l=2u ng=60  ; 60 units, about 11 uA
-XRZ vtl cz vss rppd w=0.5u l=29u b=1  ; 30 kohm nulling resistor, moves the Miller zero to the left
-XCT cz o1 cap_cmim w=8u l=8u  ; Miller compensation, 100 fF
+* VTL
+Xvtl vbp vcm vtl vdd vss vtlgen
 
 * WIRE ESTIMATE
 Cy y vss 5f
-Ctr tr vss 3f
-Co1 o1 vss 3f
+Cvbp vbp vss 20f
+Chv hv vss 10f
 .ends

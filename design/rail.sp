@@ -1,11 +1,15 @@
 .subckt rail vbp vh vdd vss units=1
-.param ngh={max(1,floor(units/4+0.5))}
+.param ngh={max(1,floor(2*units+0.5))}
 
 * HEADER
-* Current-source header, a mirror of the DAC's output device.
-XH vh vbp vdd vdd sg13_lv_pmos w={2u*units} l=1u ng={ngh}
+* Mirror of the master in idac, 10/0.5 um a unit of current (5 um2, so 30 um2 from six units).
+* Kept short and wide so that it stays near saturation with 100 mV across it.
+XH vh vbp vdd vdd sg13_lv_pmos w={10u*units} l=0.5u ng={ngh}
 
 * DECOUPLING
-* MOS gate capacitance keeps the rail a signal ground in band.
+* About 55 pF of NMOS gate at the rail voltage, so the rail is a signal ground in band.
 XD vss vh vss vss sg13_lv_nmos w=60u l=70u ng=6
+
+* WIRE ESTIMATE
+Ch vh vss 20f
 .ends
