@@ -38,13 +38,10 @@ let id_ua = 1e6*@n.xd.xn.nsg13_lv_nmos[ids]
 ac dec 40 1e7 1e9
 let y = -i(VOUT)/v(in)
 let gmv = real(y)
-let cbr = imag(y[0])/(2*pi*frequency[0])
 let ph = 180/pi*cph(y)
-let phx = 180/pi*cph(y - j(2*pi*frequency*cbr))
 let dev = 100*abs(gmv/gmv[0] - 1)
 let flat_pct = vecmax(dev)
 let phase_max_deg = vecmax(abs(ph))
-let phase_nobridge_max_deg = vecmax(abs(phx))
 let yin = i(VIN)/v(in)
 let cinv = imag(yin)/(2*pi*frequency)
 meas ac gm10 find gmv at=1e7
@@ -52,7 +49,6 @@ meas ac gm750 find gmv at=7.5e8
 meas ac gm1g find gmv at=1e9
 meas ac ph750 find ph at=7.5e8
 meas ac ph1g find ph at=1e9
-meas ac phx750 find phx at=7.5e8
 meas ac cin find cinv at=1e8
 
 alter VIN ac=0
@@ -69,11 +65,9 @@ let flat_pct_10meg_1g = ac1.flat_pct
 let phase_deg_750meg = ac1.ph750
 let phase_deg_1g = ac1.ph1g
 let phase_max_deg_10meg_1g = ac1.phase_max_deg
-let phase_nobridge_deg_750meg = ac1.phx750
 let gds_pct = 100*gdsv/ac1.gm10
 let cin_ff = 1e15*ac1.cin
 let cout_ff = 1e15*coutv
-let cbridge_ff = -1e15*ac1.cbr
 echo "gm_ms_10meg = $&gm_ms_10meg"
 echo "gm_ms_750meg = $&gm_ms_750meg"
 echo "gm_ms_1g = $&gm_ms_1g"
@@ -81,11 +75,9 @@ echo "flat_pct_10meg_1g = $&flat_pct_10meg_1g"
 echo "phase_deg_750meg = $&phase_deg_750meg"
 echo "phase_deg_1g = $&phase_deg_1g"
 echo "phase_max_deg_10meg_1g = $&phase_max_deg_10meg_1g"
-echo "phase_nobridge_deg_750meg = $&phase_nobridge_deg_750meg"
 echo "gds_pct = $&gds_pct"
 echo "cin_ff = $&cin_ff"
 echo "cout_ff = $&cout_ff"
-echo "cbridge_ff = $&cbridge_ff"
 echo "id_ua = $&op1.id_ua"
 echo "vh_v = $&op1.vh_v"
 echo "vcm_unit_v = $&op1.vt_v"

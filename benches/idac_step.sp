@@ -54,7 +54,7 @@ let vcm32_v = 0
 let pass = 0
 while pass < 2
   tran 10p 1900n 0 $&tmax
-  let ih = -i(VHR)
+  let ih = i(VHR)
   meas tran vbp16 avg v(vbp) from=80n to=100n
   meas tran vbp32 avg v(vbp) from=680n to=700n
   meas tran vbp48 avg v(vbp) from=1280n to=1300n

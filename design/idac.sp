@@ -2,8 +2,8 @@
 
 * REFERENCE
 XREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2  ; load of the bias block, keep as drawn
-XMR gp iref vss vss sg13_lv_nmos w=2u l=1u ng=1  ; 10 uA at typ
-XPD gp gp vdd vdd sg13_lv_pmos w=30u l=2u ng=15  ; 15 units, 0.67 uA each
+XMR gp iref vss vss sg13_lv_nmos w=1.85u l=1u ng=1  ; 9.3 uA at typ, centres the corners on the code range
+XPD gp gp vdd vdd sg13_lv_pmos w=30u l=2u ng=15  ; 15 units
 
 * MANTISSA
 * I(y) is 60 + m units, m = d3..d0, so one step is 1/60 of the segment's first code.
