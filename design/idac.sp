@@ -2,7 +2,7 @@
 
 * REFERENCE
 XREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2  ; load of the bias block, keep as drawn
-XMR gp iref vss vss sg13_lv_nmos w=1.85u l=1u ng=1  ; 9.3 uA at typ, centres the corners on the code range
+XMR gp iref vss vss sg13_lv_nmos w=1.62u l=1u ng=1  ; centres the corners on the code range
 XPD gp gp vdd vdd sg13_lv_pmos w=30u l=2u ng=15  ; 15 units
 
 * MANTISSA
@@ -54,20 +54,56 @@ XT2N t2n d5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * and the headers takes about 2 % off each segment's span.
 XND y y vss vss sg13_lv_nmos w=30u l=2u ng=30  ; 30 units
 XG0 o0 y vss vss sg13_lv_nmos w=30u l=2u ng=30  ; always to vbp
-XS0 vbp vdd o0 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XS0 x vdd o0 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XG1 o1 y vss vss sg13_lv_nmos w=7.25u l=2u ng=7
-XS1 vbp t1 o1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS1 x t1 o1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XR1 vdd t1n o1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XG2 o2 y vss vss sg13_lv_nmos w=8.75u l=2u ng=9
-XS2 vbp d5 o2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS2 x d5 o2 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XR2 vdd t2n o2 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XG3 o3 y vss vss sg13_lv_nmos w=11u l=2u ng=11
-XS3 vbp t3 o3 vss sg13_lv_nmos w=1.4u l=0.13u ng=1
+XS3 x t3 o3 vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 XR3 vdd t3n o3 vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 
+* REFERENCE SHARE
+* A seventh of each segment device sinks into its own PMOS diode, which feeds one unit on a
+* rail of its own. Its trip point tr is the loop's target.
+XH0 q0 y vss vss sg13_lv_nmos w=4.3u l=2u ng=4
+XK0 z vdd q0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XH1 q1 y vss vss sg13_lv_nmos w=1.04u l=2u ng=1
+XK1 z t1 q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XJ1 vdd t1n q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XH2 q2 y vss vss sg13_lv_nmos w=1.25u l=2u ng=1
+XK2 z d5 q2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XJ2 vdd t2n q2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XH3 q3 y vss vss sg13_lv_nmos w=1.57u l=2u ng=1
+XK3 z t3 q3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XJ3 vdd t3n q3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPZ z z vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+XPR hr z vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+XUR tr tr hr vss gm_neg k=1
+
 * MASTER
-* Eight header units, so every rail unit carries one eighth of the master current.
-XM vbp vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+* Eight header units into x, where the segment devices sink seven eighths of the DAC current
+* and one unit carries the rest. The loop below sets vbp so that this unit matches the
+* reference unit, so x sits at a rail voltage and the master works at the headers' own
+* drain voltage (0.13 to 0.6 V over corners), and every rail unit carries the reference share.
+XM x vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+XUX tx tx x vss gm_neg k=1
+
+* VBP LOOP
+* A PMOS pair compares tx with tr, and its right-hand current, mirrored 12 times, works
+* against a fixed source at vbp. The source is a few % short of the balanced sink, so vbp
+* starts low and the headers turn on while both trip points sit near 0 V.
+XRG tx g2 vss rppd w=0.5u l=4u b=0  ; 2 kohm, the loop-gain bench injects across it
+XAT ta gp vdd vdd sg13_lv_pmos w=64u l=2u ng=32  ; 32 units, 17 uA at typ
+XA1 m1 tr ta ta sg13_lv_pmos w=16u l=0.5u ng=8
+XA2 m2 g2 ta ta sg13_lv_pmos w=16u l=0.5u ng=8
+XL1 m1 m1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XL2 m2 m2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XO vbp m2 vss vss sg13_lv_nmos w=12u l=0.5u ng=12  ; 12 times the right-hand current
+XOP vbp gp vdd vdd sg13_lv_pmos w=360u l=2u ng=180  ; 180 units
+XCB vdd vbp vdd vdd sg13_lv_pmos w=70u l=35u ng=7  ; dominant pole, about 27 pF
 
 * VCM
 * Trip point of eight units on a rail of their own, fed from their own header. The rail has
@@ -82,5 +118,9 @@ Xvtl vbp vcm vtl vdd vss vtlgen
 * WIRE ESTIMATE
 Cy y vss 5f
 Cvbp vbp vss 20f
+Cx x vss 10f
+Cm2 m2 vss 5f
+Cz z vss 5f
+Chr hr vss 5f
 Chv hv vss 10f
 .ends
