@@ -6,10 +6,10 @@ XMR gp iref vss vss sg13_lv_nmos w=1.62u l=1u ng=1  ; centres the corners on the
 XPD gp gp vdd vdd sg13_lv_pmos w=30u l=2u ng=15  ; 15 units
 
 * MANTISSA
-* I(y) is 60 + m units, m = d3..d0, so one step is 1/60 of the segment's first code.
+* I(y) is 56 + m units, m = d3..d0, so one step is 1/56 of the segment's first code.
 * Every unit stays on and is steered to y or dumped, which keeps gp quiet on a code step.
-XBF sf gp vdd vdd sg13_lv_pmos w=120u l=2u ng=60  ; 60 units
-XYF sf vss y vdd sg13_lv_pmos w=60u l=0.13u ng=60  ; always on, same drop as the bit switches
+XBF sf gp vdd vdd sg13_lv_pmos w=112u l=2u ng=56  ; 56 units
+XYF sf vss y vdd sg13_lv_pmos w=56u l=0.13u ng=56  ; always on, same drop as the bit switches
 XB0 s0 gp vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 XY0 s0 dn0 y vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XZ0 s0 d0 vss vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -49,19 +49,19 @@ XT2P t2n d5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XT2N t2n d5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * SEGMENT GAIN
-* The output is I(y) times 1, 1.242, 1.533 or 1.9. Each segment ratio is the mantissa's span
+* The output is I(y) times 1, 1.257, 1.58 or 1.987. Each segment ratio is the mantissa's span
 * plus one step as measured, not 1 + 16/60, because output conductance of the NMOS mirror
-* and the headers takes about 2 % off each segment's span.
+* and the headers takes about 12 % off each step.
 XND y y vss vss sg13_lv_nmos w=30u l=2u ng=30  ; 30 units
 XG0 o0 y vss vss sg13_lv_nmos w=30u l=2u ng=30  ; always to vbp
 XS0 x vdd o0 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XG1 o1 y vss vss sg13_lv_nmos w=7.25u l=2u ng=7
+XG1 o1 y vss vss sg13_lv_nmos w=7.7u l=2u ng=8
 XS1 x t1 o1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XR1 vdd t1n o1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XG2 o2 y vss vss sg13_lv_nmos w=8.75u l=2u ng=9
+XG2 o2 y vss vss sg13_lv_nmos w=9.7u l=2u ng=10
 XS2 x d5 o2 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XR2 vdd t2n o2 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XG3 o3 y vss vss sg13_lv_nmos w=11u l=2u ng=11
+XG3 o3 y vss vss sg13_lv_nmos w=12.2u l=2u ng=12
 XS3 x t3 o3 vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 XR3 vdd t3n o3 vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 
@@ -70,13 +70,13 @@ XR3 vdd t3n o3 vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 * rail of its own. Its trip point tr is the loop's target.
 XH0 q0 y vss vss sg13_lv_nmos w=4.3u l=2u ng=4
 XK0 z vdd q0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XH1 q1 y vss vss sg13_lv_nmos w=1.04u l=2u ng=1
+XH1 q1 y vss vss sg13_lv_nmos w=1.1u l=2u ng=1
 XK1 z t1 q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XJ1 vdd t1n q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XH2 q2 y vss vss sg13_lv_nmos w=1.25u l=2u ng=1
+XH2 q2 y vss vss sg13_lv_nmos w=1.39u l=2u ng=1
 XK2 z d5 q2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XJ2 vdd t2n q2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XH3 q3 y vss vss sg13_lv_nmos w=1.57u l=2u ng=1
+XH3 q3 y vss vss sg13_lv_nmos w=1.74u l=2u ng=1
 XK3 z t3 q3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XJ3 vdd t3n q3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPZ z z vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
