@@ -34,12 +34,18 @@ EOUT osrc 0 t 0 1
 VOUT out osrc dc 0 ac 0
 XD in out vh 0 gm_neg k=1
 
+* RAIL CAPACITANCE
+* A second rail with its header off, driven at the rail voltage of the calibrated code.
+VBC vbc 0 {vdd}
+Xrc vbc hc vbc 0 rail units=1
+VHC hc 0 dc 0.9 ac 0
+
 * MIM REFERENCE
 * 30 x 30 um, 1.3548 pF with the typical area and edge coefficients.
 VM mp 0 dc 0 ac 1
 XCM mp 0 cap_cmim w=30u l=30u
 
-.save i(VSI) v(vddd) v(vh) v(t) v(vcm) v(vbp) v(iref) i(VDDR) i(VOUT) i(VM) v(in) v(mp)
+.save i(VHC) v(hc) i(VSI) v(vddd) v(vh) v(t) v(vcm) v(vbp) v(iref) i(VDDR) i(VOUT) i(VM) v(in) v(mp)
 
 .control
 let vhi = 0
@@ -95,6 +101,14 @@ while code < 63
   let code = code + 1
 end
 
+let vhb = vhv[best]
+alter VHC dc = $&vhb
+alter VHC ac = 1
+alter VM ac = 0
+ac lin 1 1e7 1e7
+let crail = imag(-i(VHC)/v(hc))/(2*pi*1e7)
+let rail_cap_pf_cal = 1e12*crail
+
 let target_ms = 1000*target
 let cal_code = best
 let margin_low = best
@@ -121,6 +135,7 @@ echo "iunit_ua_cal = $&iunit_ua_cal"
 echo "vcm_v_cal = $&vcm_v_cal"
 echo "iref_ua_cal = $&iref_ua_cal"
 echo "lsb_max_pct = $&lsb_max_pct"
+echo "rail_cap_pf_cal = $&rail_cap_pf_cal"
 echo "lsb_min_pct = $&lsb_min_pct"
 
 foreach c 0 16 32 48 63
