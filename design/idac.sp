@@ -50,10 +50,10 @@ XT2N t2n d5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * SEGMENT GAIN
 * The output is I(y) times 1, 1.257, 1.58 or 1.987. Each segment ratio is the mantissa's span
-* plus one step as measured, not 1 + 16/60, because output conductance of the NMOS mirror
+* plus one step as measured, not 1 + 16/56, because output conductance of the NMOS mirror
 * and the headers takes about 12 % off each step.
 XND y y vss vss sg13_lv_nmos w=30u l=2u ng=30  ; 30 units
-XG0 o0 y vss vss sg13_lv_nmos w=30u l=2u ng=30  ; always to vbp
+XG0 o0 y vss vss sg13_lv_nmos w=30u l=2u ng=30  ; always to x
 XS0 x vdd o0 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XG1 o1 y vss vss sg13_lv_nmos w=7.7u l=2u ng=8
 XS1 x t1 o1 vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -93,7 +93,7 @@ XUX tx tx x vss gm_neg k=1
 
 * VBP LOOP
 * A PMOS pair compares tx with tr, and its right-hand current, mirrored 12 times, works
-* against a fixed source at vbp. The source is a few % short of the balanced sink, so vbp
+* against a fixed source at vbp. The source is about 6 % short of the balanced sink, so vbp
 * starts low and the headers turn on while both trip points sit near 0 V.
 XRG tx g2 vss rppd w=0.5u l=4u b=0  ; 2 kohm, the loop-gain bench injects across it
 XAT ta gp vdd vdd sg13_lv_pmos w=64u l=2u ng=32  ; 32 units, 17 uA at typ
@@ -103,7 +103,7 @@ XL1 m1 m1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 XL2 m2 m2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 XO vbp m2 vss vss sg13_lv_nmos w=12u l=0.5u ng=12  ; 12 times the right-hand current
 XOP vbp gp vdd vdd sg13_lv_pmos w=360u l=2u ng=180  ; 180 units
-XCB vdd vbp vdd vdd sg13_lv_pmos w=70u l=35u ng=7  ; dominant pole, about 27 pF
+XCB vdd vbp vdd vdd sg13_lv_pmos w=70u l=35u ng=7  ; dominant pole
 
 * VCM
 * Trip point of eight units on a rail of their own, fed from their own header. The rail has
