@@ -51,8 +51,9 @@ The bias current enters the diode ``XREF`` and is copied into a bank of PMOS uni
 - vcm is the trip point of eight units on a rail of their own, fed by an eight-unit header from
   vbp, with 2 pF of MIM on vcm. That rail has no decoupling, so vcm follows a code step within
   a few ns.
-- vtl comes from ``vtlgen vbp vcm vtl vdd vss``, which another block provides. The block
-  benches here use a divider in ``benches/vtlgen_stub.sp``.
+- vtl comes from ``vtlgen vbp vcm vtl vdd vss``, the gain loop of the positive transconductor
+  (``doc/gm_pos_bench.rst``). The tables below were made with a resistor divider standing in for
+  it, before the two blocks were joined.
 - A PMOS gate of 70 x 35 um on vbp sets the loop's dominant pole.
 
 The bias block and idac draw 429 uA together at typ and code 32 (0.52 mW, operating point of the
@@ -209,8 +210,8 @@ Design failures met
 - **Second pole at the output mirror.** The 24 um2 output mirror put a pole near 120 MHz on its
   diode. Shorter devices (0.5 um) raised the margin at code 0 from 52 to 66 deg.
 - **vtlgen as a cell.** The sign-off command requires every subcircuit that idac uses to be a
-  cell, so the stand-in divider lives in ``benches/vtlgen_stub.sp`` and is listed as the cell
-  ``vtlgen`` until the gain loop's own schematic replaces it.
+  listed cell, so a stand-in divider was listed as ``vtlgen`` while the DAC was built alone. The
+  gain loop's own schematic has replaced it.
 
 Open items
 ----------
