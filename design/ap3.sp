@@ -2,7 +2,7 @@
 .subckt ap3 in out vbp vtl vdd vss
 
 * RAIL
-Xrail vbp h vdd vss rail units=87.75
+Xrail vbp h vdd vss rail units=99.47
 
 * INPUT HIGH-PASS
 * C_hp = C/2. X's diode sets the corner at G_B/C, counting Gm1's gate load at X.

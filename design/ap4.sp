@@ -2,7 +2,7 @@
 .subckt ap4 in out vbp vtl vdd vss
 
 * RAIL
-Xrail vbp h vdd vss rail units=86.51
+Xrail vbp h vdd vss rail units=98.72
 
 * INPUT HIGH-PASS
 * C_hp = C/2. X's diode sets the corner at G_B/C, counting Gm1's gate load at X.
