@@ -45,7 +45,7 @@ GM_TARGET = 0.25e-3        # gm_pos unit at the calibrated code, typ (C = 0.5 pF
 WIRE = 5e-15
 LOAD = 150e-15
 K_REF = 4                  # units measured at this multiple, so finger rounding is small
-MIM_MIN = 0.15e-12
+MIM_MIN = 0.05e-12
 
 
 # UNIT MEASUREMENT
@@ -198,13 +198,11 @@ def allpass(f, f0, q):
     return -(s**2 - s * w0 / q + w0**2) / (s**2 + s * w0 / q + w0**2)
 
 
-NAMES = ["k1", "kx", "kqa", "kqb", "k23", "c_a", "c_b", "kl1", "kld"]
+NAMES = ["k1", "kx", "kqa", "kqb", "k2", "k3", "c_a", "c_b", "kl1", "kld"]
 
 
 def unpack(x, ratio, c_hp, k_l0):
     p = dict(zip(NAMES, np.exp(x)))
-    p["k3"] = p["k23"]
-    p["k2"] = p["k23"] * ratio
     p["kl0"] = k_l0
     p["c_hp"] = c_hp
     return p
@@ -221,7 +219,7 @@ def fit_cell(f0, q, units, load, k_l0, cap=0.5e-12):
     g_diode = abs(diode(units["neg"])[0])
     c_hp = cap / 2
     start = {"k1": 2 * g / neg_gm, "kx": g * 0.6 / g_diode, "kqa": g / g_diode, "kqb": g / g_diode,
-             "k23": gm23 / neg_gm, "c_a": 0.4e-12, "c_b": 0.4e-12,
+             "k2": gm23 / pos_gm, "k3": gm23 / neg_gm, "c_a": 0.4e-12, "c_b": 0.4e-12,
              "kl1": 2 * k_l0, "kld": k_l0}
     inside = (FREQ >= FIT_BAND[0]) & (FREQ <= FIT_BAND[1])
     f = FREQ[inside]
@@ -234,8 +232,8 @@ def fit_cell(f0, q, units, load, k_l0, cap=0.5e-12):
         return np.concatenate([error.real, error.imag])
 
     x0 = np.log([start[name] for name in NAMES])
-    lower = np.log([0.3, 0.1, 0.05, 0.05, 0.5, MIM_MIN, MIM_MIN, 1.0, 1.0])
-    upper = np.log([40, 20, 20, 20, 40, 1.2e-12, 1.2e-12, 60, 40])
+    lower = np.log([0.3, 0.1, 0.05, 0.05, 0.3, 0.3, MIM_MIN, MIM_MIN, 1.0, 1.0])
+    upper = np.log([60, 30, 30, 30, 60, 60, 1.2e-12, 1.2e-12, 60, 40])
     solution = least_squares(residual, np.clip(x0, lower + 1e-9, upper - 1e-9), bounds=(lower, upper),
                              x_scale=1.0, max_nfev=4000)
     p = unpack(solution.x, ratio, c_hp, k_l0)
