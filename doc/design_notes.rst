@@ -1,8 +1,35 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix taken.
-Entries marked open are listed in ``signoff/pending`` or wait for the corner work.
+Each entry is a failure met while building the design, with its cause and the fix taken. Entries
+marked open are listed in ``signoff/pending``. The blocks of the revised architecture keep their
+own notes: ``doc/unit_bench.rst`` (unit, rail, DAC), ``doc/gm_pos_bench.rst`` (positive
+transconductor and its gain loop) and ``doc/calibration_notes.rst`` (logic, clock phases,
+replica, references, comparator). The sections after the first concern the first cut.
+
+Revised cells
+-------------
+
+- **The cells cannot reach their pole set with the revised gm_pos (open).** ``synth/size_cells.py``
+  measures the unit two-ports at typ and code 32 and scales them to the calibrated gm. A gm_neg
+  unit gives 0.252 mS with 14.9 fF at its input and 5 fF at its output, but a gm_pos unit
+  (first stage of 2.4 units, lead capacitors from input to output) presents 77 fF at its input
+  and 40 fF at its output, and its gm falls 24 % from 50 MHz to 0.75 GHz. Node A of a cell then
+  carries at least 77 fF for every 0.25 mS of Gm2, so Gm2/C_A stays under 2 pi 0.52 GHz with
+  no MIM at all, and ap3 and ap4 (0.72 and 0.75 GHz) are out of reach. The nodal fit of each
+  cell in place misses the ideal section by 36 to 136 % in magnitude, and the cell bench at typ
+  and code 33 finds ap1, ap2 and ap4 50 to 59 % low in f0 and ap3 at Q 33. The cells keep the
+  first cut's multiples on the new rails until gm_pos is rebuilt: its input capacitance must
+  come down about fourfold (a first stage that is a small part of the unit, or a
+  pseudo-differential cell, in which a positive Gm is a crossed pair).
+- **Rail current of gm_pos.** gm_pos draws 6.4 units of rail current for each unit of k (first
+  stage 2.4, load 2, trip copy 1, second stage 1), so each cell's rail carries 6.4 units for
+  every unit of its Gm2 as well as one for every unit of gm_neg.
+- **Input coupling.** 2 pF into 50 kohm drooped the step response by 14 %. The coupled node is
+  now biased by back-to-back PMOS pseudo-resistors (22 Gohm at ff, 85 C in an operating point of
+  the pair with 50 mV across it), far over the 15 us that the step row needs, and is held at vcm
+  while CAL_EN is high, so it starts from the calibrated trip point. A long triode NMOS was
+  tried first: 0.8 Mohm at ff, 85 C for 100 um of length, which would need about 1 mm.
 
 Calibration loop
 ----------------
