@@ -9,13 +9,13 @@ import spice
 T_CLOCK = 40e-9
 T_CLOCK_START = 20e-9   # the bench starts CLK here; the core needs it only from reset release
 T_RELEASE = 110e-9      # between clock edges; the supplies are on from the operating point
-CAL_CYCLES_MAX = 40
+CAL_CYCLES_MAX = 37    # the search needs 33.75 cycles from the release
 
 CORE = """\
 .include design/filter.sp
 .include design/cal_loop.sp
 .include design/ensdelayslope_core.sp
-Xdut vdd vddd vss in out clk slope1 slope0 cal_en d5 d4 d3 d2 d1 d0 cmp_out ensdelayslope_core
+Xdut vdd vddd vss in out clk slope1 slope0 cal_en settle sel_p sel_n chop strobe d5 d4 d3 d2 d1 d0 cmp_out ensdelayslope_core
 Cload out vss 150f
 Vvss vss 0 0
 Vslope1 slope1 0 {slope1}
@@ -27,7 +27,7 @@ Vslope0 slope0 0 {slope0}
 # sample draws the same loop devices here as in the runs of the whole core.
 LOOP = """\
 .include design/cal_loop.sp
-Xloop vdd vddd vss clk slope1 slope0 cal_en d5 d4 d3 d2 d1 d0 cmp_out vbp vtl vcm cal_loop
+Xloop vdd vddd vss clk slope1 slope0 cal_en settle sel_p sel_n chop strobe d5 d4 d3 d2 d1 d0 cmp_out vbp vtl vcm cal_loop
 XRfbp vbp vbpf vss rppd w=0.5u l=40u b=0
 XRftl vtl vtlf vss rppd w=0.5u l=40u b=0
 XCfbp vbpf vss cap_cmim w=50u l=50u
@@ -35,7 +35,7 @@ XCftl vtlf vss cap_cmim w=50u l=50u
 Vvss vss 0 0
 Vslope1 slope1 0 {slope1}
 Vslope0 slope0 0 {slope0}
-.options method=gear reltol=2e-3 klu
+.options method=gear reltol=1e-4 klu
 """
 
 LOGIC = """\
@@ -52,9 +52,9 @@ Xbcmp cmp_l cmp_out vddd vss sg13g2_buf_1
 .model to_pins dac_bridge out_low=0 out_high={{vddd}} t_rise=100p t_fall=100p
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim"]
 Ain [clk_l rst_l cmp_l] [dclk drst dcmp] to_logic
-Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone] sar
-Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone] [d5 d4 d3 d2 d1 d0 cal_en cal_done] to_pins
-.save v(rst_n) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] sar
+Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [d5 d4 d3 d2 d1 d0 cal_en cal_done settle sel_p sel_n chop strobe] to_pins
+.save v(rst_n) v(cal_done) v(strobe) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v({p}) v({n}) v({vcm})
 .csparam logic_high={{vddd}}
 .control
 tran {t_step} {t_stop}
@@ -65,6 +65,25 @@ let cycles = (t_done - t_release) / {period}
 echo "cal_cycles = $&cycles"
 let code = (32*v(d5) + 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0)) / logic_high
 meas tran cal_code find code at={t_read}
+let p_dev = v({p}) - v({vcm})
+let n_dev = v({n}) - v({vcm})
+let cm_dev = (p_dev + n_dev) / 2
+meas tran p_last_v find p_dev when v(strobe)=$&half rise=6
+meas tran n_last_v find n_dev when v(strobe)=$&half rise=6
+meas tran p_max_v max p_dev from={t_release} to={t_stop}
+meas tran p_min_v min p_dev from={t_release} to={t_stop}
+meas tran n_max_v max n_dev from={t_release} to={t_stop}
+meas tran n_min_v min n_dev from={t_release} to={t_stop}
+meas tran cm_max_v max cm_dev from={t_release} to={t_stop}
+meas tran cm_min_v min cm_dev from={t_release} to={t_stop}
+echo "p_last = $&p_last_v"
+echo "n_last = $&n_last_v"
+echo "p_max = $&p_max_v"
+echo "p_min = $&p_min_v"
+echo "n_max = $&n_max_v"
+echo "n_min = $&n_min_v"
+echo "cm_max = $&cm_max_v"
+echo "cm_min = $&cm_min_v"
 .endc
 """
 
@@ -87,24 +106,31 @@ def slope_levels(slope):
     return {"slope1": "{vdd}" if bits[0] else "0", "slope0": "{vdd}" if bits[1] else "0"}
 
 
-def run_loop(devices, name):
-    """Run DEVICES with the reset released and the logic acting; return the code and cycles."""
-    t_done = T_RELEASE + CAL_CYCLES_MAX * T_CLOCK
-    t_stop = t_done + 2 * T_CLOCK
+def run_loop(devices, name, nodes=("xdut.xloop.p", "xdut.xloop.n", "xdut.vcm"), details=None):
+    """Run DEVICES with the reset released and the logic acting; return the code and cycles.
+
+    DETAILS, a dict, receives P and N against vcm over the run.
+    """
+    t_stop = T_RELEASE + CAL_CYCLES_MAX * T_CLOCK
     body = devices + LOGIC.format(
         t_clock=T_CLOCK_START, high=T_CLOCK / 2 - 200e-12, period=T_CLOCK,
         t_release=T_RELEASE, t_edge=T_RELEASE + 200e-12, t_step=t_stop / 50, t_stop=t_stop,
-        t_read=t_done + T_CLOCK)
+        t_read=t_stop - T_CLOCK / 4, p=nodes[0], n=nodes[1], vcm=nodes[2])
     figures = spice.run(name, body, expect=("cal_cycles", "cal_code"))
+    if details is not None:
+        details.update(figures)
     code = int(round(figures["cal_code"]))
     if not 0 <= code <= 63 or abs(figures["cal_code"] - code) > 0.05:
         raise spice.SimulationError(f"{name}: code {figures['cal_code']} is not settled")
     return code, figures["cal_cycles"]
 
 
-def calibrate(slope="00", name="cal_loop"):
+LOOP_NODES = ("xloop.p", "xloop.n", "vcm")
+
+
+def calibrate(slope="00", name="cal_loop", details=None):
     """Calibrate the core's loop at this corner and sample."""
-    return run_loop(LOOP.format(**slope_levels(slope)), name)
+    return run_loop(LOOP.format(**slope_levels(slope)), name, LOOP_NODES, details)
 
 
 def fixed(code, slope="00", analysis=""):

@@ -32,8 +32,8 @@ Xbcmp cmp_l cmp_out vddd vss sg13g2_buf_1
 .model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim"]
 Ain [clk_l rst_l cmp_l] [dclk drst dcmp] to_logic
-Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone] sar
-Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone] [d5 d4 d3 d2 d1 d0 cal_en cal_done] to_pins
+Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] sar
+Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [d5 d4 d3 d2 d1 d0 cal_en cal_done settle sel_p sel_n chop strobe] to_pins
 
 * STIMULUS
 * Triangular envelopes, 100 ns wide, on 0.15 and 0.6 GHz carriers, 100 mVpp
@@ -44,7 +44,7 @@ Bsig sig 0 v = {amp}*(v(tri1)*sin(2*pi*0.15e9*(time-{tb1})) + v(tri2)*sin(2*pi*0
 Rsig sig in 100
 
 * DEVICE
-Xdut vdd vddd vss in out clk 0 0 cal_en d5 d4 d3 d2 d1 d0 cmp_out ensdelayslope_core
+Xdut vdd vddd vss in out clk 0 0 cal_en settle sel_p sel_n chop strobe d5 d4 d3 d2 d1 d0 cmp_out ensdelayslope_core
 Cload out vss 150f
 
 .options method=gear reltol=1e-4 klu

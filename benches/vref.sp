@@ -2,9 +2,11 @@ vref
 * Each loop is broken at the amplifier's inverting input, across its input resistor.
 * A current pair across that resistor is a series voltage injection, and a second copy
 * with a shunt current at the gate gives the gate loading, so the loop gain is exact
-* for a unilateral gate. The switched-capacitor load is its average, 1/(f Csc).
+* for a unilateral gate. The load is the replica's own ladder of rppd units, centred on
+* a diode-sized resistor, and the SC resistor as Csc between vtp and vtn with its average
+* conductance 2.25 f Csc beside it.
 
-.param vcmv=0.575
+.param vcmv=0.42 csc=0.5589p fsc=25meg
 
 * SUPPLY, COMMON MODE AND LOAD
 vdd vdd 0 {vdd}
@@ -15,8 +17,21 @@ vnear near 0 {vcmv}
 .subckt fixture vcm vtp vtn vdd near
 rcm vcm vin 5k
 xv vin vtp vtn vdd 0 vref
-rscp vtp near 48.19k
-rscn vtn near 48.19k
+xrt1 vtp t1 0 rppd w=0.5u l=8u b=0
+xrt2 t1 t2 0 rppd w=0.5u l=8u b=0
+xrt3 t2 t3 0 rppd w=0.5u l=8u b=0
+xrt4 t3 t4 0 rppd w=0.5u l=8u b=0
+xrt5 t4 tapp 0 rppd w=0.5u l=8u b=0
+xrm1 tapp ctr 0 rppd w=0.5u l=8u b=0
+xrm2 ctr tapn 0 rppd w=0.5u l=8u b=0
+xrb1 tapn b1 0 rppd w=0.5u l=8u b=0
+xrb2 b1 b2 0 rppd w=0.5u l=8u b=0
+xrb3 b2 b3 0 rppd w=0.5u l=8u b=0
+xrb4 b3 b4 0 rppd w=0.5u l=8u b=0
+xrb5 b4 vtn 0 rppd w=0.5u l=8u b=0
+rdiode ctr near 4k
+xcsc vtp vtn cap_cmim w=18.86u l=18.86u
+rsc vtp vtn {1/(2.25*fsc*csc)}
 .ends
 x1 cms p1 n1 vdd near fixture
 x2 cms p2 n2 vdd near fixture
@@ -41,7 +56,7 @@ izn 0 n6 dc 0 ac 1
 set pmw = 360
 set ugfw = 0
 set routw = 0
-foreach v 0.45 0.575 0.7
+foreach v 0.34 0.42 0.5
   alterparam vcmv = $v
   reset
   ac dec 20 1k 1g

@@ -1,6 +1,6 @@
 * ensdelayslope_core: calibration loop and the filter it tunes
-.subckt ensdelayslope_core vdd vddd vss in out clk slope1 slope0 cal_en d5 d4 d3 d2 d1 d0 cmp_out
-Xloop vdd vddd vss clk slope1 slope0 cal_en d5 d4 d3 d2 d1 d0 cmp_out vbp vtl vcm cal_loop
+.subckt ensdelayslope_core vdd vddd vss in out clk slope1 slope0 cal_en settle sel_p sel_n chop strobe d5 d4 d3 d2 d1 d0 cmp_out
+Xloop vdd vddd vss clk slope1 slope0 cal_en settle sel_p sel_n chop strobe d5 d4 d3 d2 d1 d0 cmp_out vbp vtl vcm cal_loop
 
 * FILTER BIAS
 * The filter's headers see vbp and vtl through a low-pass, so a code step

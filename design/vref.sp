@@ -15,8 +15,9 @@ XD5 d4 vr vss rppd w=0.5u l=38u b=0
 XD6 vr vss vss rppd w=0.5u l=38u b=0
 
 * VOLTAGE TO CURRENT
-* The sink current is VDD/6 over two units, so Vt = 3 units times that current is VDD/4
-* and follows no resistor corner.
+* The sink current is VDD/6 over four units, so vtp - vcm = 3 units times that current is
+* VDD/8 and follows no resistor corner. The ladder puts vtn as far below vcm, so the SC
+* resistor sees VDD/4 while vtn stays at 0.17 V or more at every corner.
 XI1 ei vr si vdd sg13_lv_pmos w=8u l=4u ng=1         ; pmos pair for a 0.2 V input
 XI2 oi s si vdd sg13_lv_pmos w=8u l=4u ng=1
 XI3 ei ei vss vss sg13_lv_nmos w=2u l=8u ng=1        ; long load, ei sits near oi
@@ -25,9 +26,11 @@ XI5 si pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 XI6 f oi s vss sg13_lv_nmos w=16u l=1u ng=2          ; follower, drain is the sink
 XCI oi vss cap_cmim w=10u l=10u                      ; dominant pole
 XS1 s s1 vss rppd w=0.5u l=38u b=0
-XS2 s1 vss vss rppd w=0.5u l=38u b=0
+XS2 s1 s2 vss rppd w=0.5u l=38u b=0
+XS3 s2 s3 vss rppd w=0.5u l=38u b=0
+XS4 s3 vss vss rppd w=0.5u l=38u b=0
 
-* LEVEL SHIFT, vtp - f = Vt
+* LEVEL SHIFT, vtp - f = VDD/8
 XF1 vtp f1 vss rppd w=0.5u l=38u b=0
 XF2 f1 f2 vss rppd w=0.5u l=38u b=0
 XF3 f2 f vss rppd w=0.5u l=38u b=0
