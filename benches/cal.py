@@ -32,10 +32,10 @@ Vd3 d3 0 {d3}
 Vd2 d2 0 {d2}
 Vd1 d1 0 {d1}
 Vd0 d0 0 {d0}
-* P and N are held at vcm's voltage by copies, so the replica's output
-* current never loads vcm.
-Emp xloop.p 0 vcm 0 1
-Emn xloop.n 0 vcm 0 1
+* P and N are held at the local vcm's voltage by copies, as after a reset,
+* and the copies never load it.
+Emp xloop.p 0 xloop.xrep.vcml 0 1
+Emn xloop.n 0 xloop.xrep.vcml 0 1
 * reference MIM the size of a cell's 0.5 pF
 XCref cref 0 cap_cmim w=18.2u l=18.2u
 Vcref cref 0 dc 0 ac 1
@@ -113,6 +113,8 @@ def main():
         "pn_cm_max_mv": 1e3 * max(abs(run["cm_max"]), abs(run["cm_min"])),
         "p_swing_mv": 1e3 * max(abs(run["p_max"]), abs(run["p_min"])),
         "n_swing_mv": 1e3 * max(abs(run["n_max"]), abs(run["n_min"])),
+        "loop_wall_s": run["run_wall_s"],
+        "loop_cpu_s": run["run_cpu_s"],
     })
     return 0
 

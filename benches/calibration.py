@@ -8,8 +8,8 @@ import spice
 
 T_CLOCK = 40e-9
 T_CLOCK_START = 20e-9   # the bench starts CLK here; the core needs it only from reset release
-T_RELEASE = 110e-9      # between clock edges; the supplies are on from the operating point
-CAL_CYCLES_MAX = 37    # the search needs 33.75 cycles from the release
+T_RELEASE = 30e-9       # between clock edges; the supplies are on from the operating point
+CAL_CYCLES_MAX = 35    # the search needs 33.75 cycles from the release
 
 CORE = """\
 .include design/filter.sp
@@ -57,6 +57,7 @@ Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [d5 d4 d3 d
 .save v(rst_n) v(cal_done) v(strobe) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v({p}) v({n}) v({vcm})
 .csparam logic_high={{vddd}}
 .control
+set xtrtol=7
 tran {t_step} {t_stop}
 let half = logic_high / 2
 meas tran t_release when v(rst_n)=$&half rise=1
@@ -106,10 +107,10 @@ def slope_levels(slope):
     return {"slope1": "{vdd}" if bits[0] else "0", "slope0": "{vdd}" if bits[1] else "0"}
 
 
-def run_loop(devices, name, nodes=("xdut.xloop.p", "xdut.xloop.n", "xdut.vcm"), details=None):
+def run_loop(devices, name, nodes=("xdut.xloop.p", "xdut.xloop.n", "xdut.xloop.xrep.dump"), details=None):
     """Run DEVICES with the reset released and the logic acting; return the code and cycles.
 
-    DETAILS, a dict, receives P and N against vcm over the run.
+    DETAILS, a dict, receives P and N against their reset level over the run.
     """
     t_stop = T_RELEASE + CAL_CYCLES_MAX * T_CLOCK
     body = devices + LOGIC.format(
@@ -125,7 +126,7 @@ def run_loop(devices, name, nodes=("xdut.xloop.p", "xdut.xloop.n", "xdut.vcm"), 
     return code, figures["cal_cycles"]
 
 
-LOOP_NODES = ("xloop.p", "xloop.n", "vcm")
+LOOP_NODES = ("xloop.p", "xloop.n", "xloop.xrep.dump")
 
 
 def calibrate(slope="00", name="cal_loop", details=None):

@@ -3,7 +3,9 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -71,9 +73,14 @@ def run(name, body, expect=(), title=None):
         "",
     ]))
     log = where / f"{name}.log"
+    start_wall = time.perf_counter()
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=where, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.perf_counter() - start_wall
+    cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
     text = log.read_text(errors="replace")
     # a singular matrix during gmin stepping is only a warning, so it is not matched here
     problems = [line for line in text.splitlines()
@@ -86,6 +93,8 @@ def run(name, body, expect=(), title=None):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
+    figures["run_wall_s"] = wall
+    figures["run_cpu_s"] = cpu
     missing = [key for key in expect if key.lower() not in figures]
     if missing:
         raise SimulationError(f"{deck}: no figure {', '.join(missing)} (see {log.name})")

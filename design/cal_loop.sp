@@ -23,7 +23,7 @@ Xdac iref d5b d4b d3b d2b d1b d0b vbp vtl vcm vdd vss idac
 * REFERENCES AND REPLICA LOOP
 Xref vcm vtp vtn vdd vss vref
 Xseq clk enb phi1 phi1n phi2 phi2n vdd vss clkgen
-Xrep vbp vtl vcm vtp vtn phi1 phi1n phi2 phi2n settleb selpb selnb chopb slope1 slope0 p n vdd vss replica
+Xrep vbp vtl vtp vtn phi1 phi1n phi2 phi2n settleb selpb selnb chopb slope1 slope0 p n vdd vss replica
 Xcmp p n strobeb cmpp cmpn vdd vss strongarm
 
 * WIRE ESTIMATES

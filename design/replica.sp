@@ -1,5 +1,5 @@
 * replica: calibration replica, gm_pos chopped against a switched-capacitor resistor
-.subckt replica vbp vtl vcm vtp vtn phi1 phi1n phi2 phi2n settle selp seln chop slope1 slope0 p n vdd vss
+.subckt replica vbp vtl vtp vtn phi1 phi1n phi2 phi2n settle selp seln chop slope1 slope0 p n vdd vss
 
 * SLOPE DECODE
 * Static, so these cells never switch during a calibration. Unit A is in
@@ -113,14 +113,17 @@ Cw_xt xt vss 2f
 Cw_xb xb vss 2f
 
 * HOLD CAPACITORS AND RESET
-* 2.5 pF each, about 3 Csc, keeps the sense swing within +/-60 mV. Reset
-* waits for phi2, after the comparator has decided on the strobe edge.
+* 2.5 pF each, 4.5 Csc. Reset takes phi2 of the settle cycle, after the
+* comparator has decided on its first edge, and stays on while the clock is
+* stopped. P and N are reset to the dump diode, the output's own rest level,
+* so the reset charge never reaches vcm, vref or the input ladder's centre.
+* They need not reach that level, only each other.
 XChp p vss cap_cmim w=40.5u l=40.5u
 XChn n vss cap_cmim w=40.5u l=40.5u
 XMrp1 p settle rp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrp2 rp phi2 vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrp2 rp phi2 dump vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMrn1 n settle rn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrn2 rn phi2 vcm vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrn2 rn phi2 dump vss sg13_lv_nmos w=4u l=0.13u ng=2
 Cw_p p vss 10f
 Cw_n n vss 10f
 .ends replica

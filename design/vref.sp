@@ -56,8 +56,9 @@ XA5 ta nb vss vss sg13_lv_nmos w=4u l=2u ng=1
 XA6 vtp oa vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4    ; sized so oa sits near da
 XA7 vtp nb vss vss sg13_lv_nmos w=16u l=2u ng=4      ; class A sink, 45 uA
 XRZA oa za vss rppd w=0.5u l=8u b=0                  ; nulling resistor
-XCCA za vtp cap_cmim w=40u l=40u                     ; 2.4 pF
+XCCA za vtp cap_cmim w=70.7u l=70.7u                 ; 7.5 pF, output pole set by the MOS decoupling
 XCDA vtp vss cap_cmim w=80u l=80u                    ; 9.6 pF decoupling
+XMDA vss vtp vss vss sg13_lv_nmos w=60u l=60u ng=6   ; about 45 pF more, inverted at every corner
 
 * VTN BUFFER
 XRB2 m gb vss rppd w=0.5u l=10u b=0
@@ -73,8 +74,9 @@ XB5 tb nb vss vss sg13_lv_nmos w=4u l=2u ng=1
 XB6 vtn ob vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XB7 vtn nb vss vss sg13_lv_nmos w=24u l=2u ng=4      ; sink, 64 uA, also takes the ladder current
 XRZB ob zb vss rppd w=0.5u l=8u b=0
-XCCB zb vtn cap_cmim w=30u l=30u                     ; 1.35 pF, this loop feeds back half
+XCCB zb vtn cap_cmim w=57.7u l=57.7u                 ; 5 pF, this loop feeds back half
 XCDB vtn vss cap_cmim w=80u l=80u
+XMDB vdd vtn vdd vdd sg13_lv_pmos w=60u l=60u ng=6   ; about 45 pF, pmos so vtn near 0.2 V still inverts it
 
 * WIRE ESTIMATES
 CWF f vss 5f

@@ -33,7 +33,9 @@ module cal_sar (
 
   // SEARCH AND TRIAL SEQUENCE
   // The code rests at mid-scale in reset, so the bias has settled on the first
-  // trial's code before the search starts.
+  // trial's code before the search starts. Each cycle's Csc dump comes at its
+  // start (phi1, clock high), before the output node has moved, so the packet
+  // does not depend on the integrated voltage.
   always_ff @(posedge clk or negedge reset_sync[1]) begin
     if (!reset_sync[1]) begin
       code_q    <= 6'b100000;

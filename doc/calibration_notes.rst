@@ -1,0 +1,109 @@
+Calibration loop notes
+======================
+
+The replica loop sets the DAC code after reset. ``cal_sar`` runs the search and the whole trial
+sequence, ``clkgen`` only makes the two non-overlapping phases of the switched-capacitor (SC)
+resistor, and the replica, the references and the comparator are analog blocks between them.
+Figures in this note are from the schematic.
+
+Trial sequence
+--------------
+
+Every trial takes five clock cycles: one settle cycle, then four integration cycles in the order
+P N N P, so that a linear drift of the replica cancels. The search registers change on the rising
+edge of CLK. phi1 (CLK high) dumps Csc at the start of each cycle and phi2 (CLK low) charges it
+again.
+
+.. list-table:: Logic outputs (``rtl/cal_sar.sv``)
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - ``code[5:0]``
+     - DAC code. It rests at 32 in reset. The bit under decision follows the comparator
+       combinationally while ``strobe`` is high, so the DAC moves a few nanoseconds after a trial
+       ends and the new code has the whole settle cycle.
+   * - ``cal_en``
+     - Enables phi1 and phi2. Low in reset and after the search, when phi2 stays high.
+   * - ``done``
+     - Search finished.
+   * - ``settle``
+     - Settle cycle (and idle). The replica output goes to its dump diode, and P and N are reset
+       to it during phi2.
+   * - ``sel_p``, ``sel_n``
+     - The replica output integrates on P or on N, and phi1 dumps Csc into that node.
+   * - ``chop``
+     - Replica input on the upper tap. Equal to the complement of ``sel_n``, so the input
+       transmission gates need no local inverter.
+   * - ``strobe``
+     - StrongARM clock. High for the settle cycle that follows each trial.
+
+With RST_N released between clock edges, the search takes 2 cycles to synchronise, 6 trials of
+5 cycles and 1 cycle to finish, and ``done`` rises 33.8 cycles after the release (Icarus, every
+target code from 0 to 63, and every calibration transient below).
+
+The logic's outputs reach the analog blocks through ``sg13g2_buf_1`` (code, ``cal_en``) and
+``sg13g2_buf_2`` (sequence, strobe) cells on VDDD in ``cal_loop``. ``clkgen`` has seven kit cells
+(a NAND and an inverter for the gate, two cross-coupled NORs, a delay cell and four output
+inverters), where the first cut had 27.
+
+SC resistor and references
+--------------------------
+
+vref holds vtp and vtn VDD/8 above and below vcm. Csc is charged between them in phi2. In phi1 of
+a P cycle its top plate goes to vtn and its bottom plate to P, which takes 1.5 Csc VDD/4 from P.
+In an N cycle the plates are swapped (top to N, bottom to vtp), which gives N the same charge.
+The replica's input ladder (5, 1, 1 and 5 rppd units) spans vtp to vtn with its centre on the
+replica's own vcm diode, so dV = VDD/48 and the balance Gm = 18 f Csc is a ratio of the clock and
+the MIM. Csc is 0.5589 pF at typ including unit A and half of the plates' switch parasitics,
+which puts the balance half an LSB above the 0.25 mS unit target.
+
+We did not keep the scheme with Csc charged between VCM + Vt and VCM. Its packets need no
+reference below VCM, but the replica's input ladder still needs a point below VCM whose distance
+is a ratio of Vt, and a ladder that ends at vcm - Vt/4 on one side and vcm + Vt on the other is
+unbalanced: any difference between the replica's local vcm and vcm then moves the sum of the two
+tap drops by a quarter of itself, 1.5 % of Gm for each millivolt-scale difference of 1 mV per
+0.3 V... (see the failure list). With both ends VDD/8 from vcm, vtn stays at 0.17 V or more at
+every corner (vcm 0.34 V and VDD 1.32 V at fast_hot), where vref's NMOS sink still saturates.
+
+Replica
+-------
+
+The replica is one gm_pos unit on a header of its own (eight rail units: gm_pos, the k = 2 dump
+diode and the k = 1 local vcm diode) with a 2.5 pF MOS decoupling capacitor, so its rail settles
+within the settle cycle. The local vcm diode and the ladder centre ride on that rail, so the
+trip points and the chop centre move together when the chopped current moves the rail.
+
+Failures met
+------------
+
+Each entry gives the cause and the fix.
+
+- **Nine cycles of the sequence in clkgen.** The phase sequence of the first cut lived in clkgen
+  as a one-hot ring of kit flops, which forced most of the smallest time steps. The sequence is
+  now in ``cal_sar``, and clkgen makes only phi1 and phi2.
+- **Settle cycle too short for a registered decision.** A decision registered on the edge after
+  the strobe leaves the new code one cycle late, and a half-cycle strobe leaves 20 ns to settle.
+  The decided bit now follows the comparator's latch combinationally during the strobe cycle.
+- **Dump with the previous cycle's polarity.** phi1 rose about 0.3 ns after the clock edge, at the
+  same time as the logic's new ``sel_p`` and ``sel_n``, so each change of polarity began with a
+  short dump into the node just left (P fell 28 mV at a P to N change). A delay cell in the
+  feedback to phi1's NOR now holds phi1 back until 0.5 to 0.9 ns after the edge.
+- **vcm loaded by the SC resistor and the resets.** Dumping Csc into vcm and resetting P and N to
+  it moved vcm by 20 to 65 mV a trial, because vcm is the high-impedance diode of idac. The SC
+  resistor now uses only vtp and vtn, and P and N are reset to the replica's dump diode.
+- **Reset to the local vcm.** Resetting P and N to the replica's vcm diode pulled the ladder's
+  centre 33 mV away from the replica's trip point, and it had not recovered when integration
+  began.
+- **Reference ripple.** With 9.6 pF on vtp and vtn, the 0.25 pC drawn in a settle-free pattern of
+  P and N cycles moved both by about 15 mV over a trial. A MOS decoupling capacitor of about
+  45 pF was added to each (NMOS to VSS on vtp, PMOS to VDD on vtn, which stay inverted at every
+  corner), and the buffers' Miller capacitors were raised to keep the phase margin.
+- **Output conductance of the replica (open).** Each dump moves P or N by about 70 mV, and the
+  replica's own output conductance (about 5 % of its Gm) then makes the average current of a P
+  cycle differ from that of an N cycle. With the dump at the start of each cycle the loop
+  balances about 6 % below the target Gm. Dumping in the middle of the cycle cancels that term,
+  but the packet then depends on the integrated voltage and the loop balanced 7 % above the
+  target. Larger hold capacitors reduce the error only in proportion and cost comparator margin.
+  A cascode between the replica's output and the steering, biased at the trip level, is the fix
+  we see.
