@@ -9,7 +9,7 @@ import spice
 T_CLOCK = 40e-9
 T_CLOCK_START = 20e-9   # the bench starts CLK here; the core needs it only from reset release
 T_RELEASE = 30e-9       # between clock edges; the supplies are on from the operating point
-CAL_CYCLES_MAX = 35    # the search needs 33.75 cycles from the release
+CAL_CYCLES_MAX = 34.5  # the search needs 33.8 cycles from the release
 
 CORE = """\
 .include design/filter.sp
@@ -38,6 +38,9 @@ Vslope0 slope0 0 {slope0}
 .options method=gear reltol=1e-4 klu
 """
 
+# The XSPICE bridges make ngspice cut trtol to 1, and xtrtol=7 restores it. The code, P and N
+# stay the same with and without it at typ and slow_cold (doc/calibration_notes.rst), and the
+# transient takes about half the time.
 LOGIC = """\
 Vvdd vdd 0 {{vdd}}
 Vvddd vddd 0 {{vddd}}
@@ -45,13 +48,10 @@ Vclk clk_s 0 pulse(0 {{vddd}} {t_clock} 200p 200p {high} {period})
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {t_release} 0 {t_edge} {{vddd}})
 Rrst rst_s rst_n 50
-Xbclk clk_l clk vddd vss sg13g2_buf_1
-Xbrst rst_l rst_n vddd vss sg13g2_buf_1
-Xbcmp cmp_l cmp_out vddd vss sg13g2_buf_1
 .model to_logic adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=20p fall_delay=20p
 .model to_pins dac_bridge out_low=0 out_high={{vddd}} t_rise=100p t_fall=100p
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim"]
-Ain [clk_l rst_l cmp_l] [dclk drst dcmp] to_logic
+Ain [clk rst_n cmp_out] [dclk drst dcmp] to_logic
 Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] sar
 Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [d5 d4 d3 d2 d1 d0 cal_en cal_done settle sel_p sel_n chop strobe] to_pins
 .save v(rst_n) v(cal_done) v(strobe) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v({p}) v({n}) v({vcm})

@@ -23,15 +23,12 @@ Vclk clk_s 0 pulse(0 {vddd} {tclk0} 200p 200p {tclk/2-200p} {tclk})
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {tramp+trst} 0 {tramp+trst+200p} {vddd})
 Rrst rst_s rst_n 50
-Xbclk clk_l clk vddd vss sg13g2_buf_1
-Xbrst rst_l rst_n vddd vss sg13g2_buf_1
-Xbcmp cmp_l cmp_out vddd vss sg13g2_buf_1
 
 * CALIBRATION LOGIC
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p
 .model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim"]
-Ain [clk_l rst_l cmp_l] [dclk drst dcmp] to_logic
+Ain [clk rst_n cmp_out] [dclk drst dcmp] to_logic
 Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] sar
 Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [d5 d4 d3 d2 d1 d0 cal_en cal_done settle sel_p sel_n chop strobe] to_pins
 

@@ -56,8 +56,8 @@ Cw_gout gout vss 5f
 
 * OUTPUT STEERING
 * Every node here sits near vcm, so NMOS switches suffice.
-XMop gout selp p vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMon gout seln n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMop gout selp p vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMon gout seln n vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMod gout settle dump vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * DUMP LOAD
@@ -94,21 +94,27 @@ XMbtg tb enbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMbbg bb enbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * charge
-XMctn vtp phi2 top vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMctp vtp phi2n top vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMcb vtn phi2 bot vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMctn vtp phi2 top vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMctp vtp phi2n top vdd sg13_lv_pmos w=12u l=0.13u ng=6
+XMcb vtn phi2 bot vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * dump, phi1 in series with the polarity
-XMdt top phi1 xt vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMdtp xt selp vtn vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMdtn xt seln n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMdbn bot phi1 xb vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMdbp bot phi1n xb vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMdbpp xb selp p vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMdbnn xb seln vtp vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMdbnp xb chop vtp vdd sg13_lv_pmos w=4u l=0.13u ng=2
-Cw_top top vss 5f
-Cw_bot bot vss 5f
+* Switches are wide, and those that pass N or vtp are transmission gates,
+* because at slow_cold a level near 0.5 V leaves either device only about
+* 0.1 V of overdrive, and a 20 ns phi1 must settle Csc in series with a hold
+* capacitor to 0.1 %.
+XMdt top phi1 xt vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMdtq top phi1n xt vdd sg13_lv_pmos w=12u l=0.13u ng=6
+XMdtp xt selp vtn vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMdtn xt seln n vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMdtnq xt chop n vdd sg13_lv_pmos w=12u l=0.13u ng=6
+XMdbn bot phi1 xb vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMdbp bot phi1n xb vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XMdbpp xb selp p vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMdbnn xb seln vtp vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMdbnp xb chop vtp vdd sg13_lv_pmos w=16u l=0.13u ng=8
+Cw_top top vss 8f
+Cw_bot bot vss 8f
 Cw_xt xt vss 2f
 Cw_xb xb vss 2f
 

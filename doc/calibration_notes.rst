@@ -43,9 +43,11 @@ With RST_N released between clock edges, the search takes 2 cycles to synchronis
 target code from 0 to 63, and every calibration transient below).
 
 The logic's outputs reach the analog blocks through ``sg13g2_buf_1`` (code, ``cal_en``) and
-``sg13g2_buf_2`` (sequence, strobe) cells on VDDD in ``cal_loop``. ``clkgen`` has seven kit cells
+``sg13g2_buf_2`` (sequence, strobe) cells on VDDD in ``cal_loop``. ``clkgen`` has nine kit cells
 (a NAND and an inverter for the gate, two cross-coupled NORs, a delay cell and four output
-inverters), where the first cut had 27.
+inverters) and no flop. The replica's switches take the logic's signals and the phases directly,
+so its only kit cells are the static slope decode. The loop now has 14 kit cells that switch
+during a calibration, where the first cut had 47 (31 in clkgen and 16 in the replica).
 
 SC resistor and references
 --------------------------
@@ -58,13 +60,13 @@ replica's own vcm diode, so dV = VDD/48 and the balance Gm = 18 f Csc is a ratio
 the MIM. Csc is 0.5589 pF at typ including unit A and half of the plates' switch parasitics,
 which puts the balance half an LSB above the 0.25 mS unit target.
 
-We did not keep the scheme with Csc charged between VCM + Vt and VCM. Its packets need no
-reference below VCM, but the replica's input ladder still needs a point below VCM whose distance
-is a ratio of Vt, and a ladder that ends at vcm - Vt/4 on one side and vcm + Vt on the other is
-unbalanced: any difference between the replica's local vcm and vcm then moves the sum of the two
-tap drops by a quarter of itself, 1.5 % of Gm for each millivolt-scale difference of 1 mV per
-0.3 V... (see the failure list). With both ends VDD/8 from vcm, vtn stays at 0.17 V or more at
-every corner (vcm 0.34 V and VDD 1.32 V at fast_hot), where vref's NMOS sink still saturates.
+We did not keep the scheme with Csc charged between vcm + Vt and vcm. Its packets need no
+reference below vcm, but the replica's input ladder still needs an end below vcm at a distance
+that is a ratio of Vt, so a third buffered level would be needed, and vcm itself would need a
+buffer for the SC charge. With both ends of the ladder VDD/8 from vcm, the two halves have equal
+resistance and the sum of the tap drops does not depend on the local vcm, and vtn stays at 0.17 V
+or more at every corner (vcm 0.34 V and VDD 1.32 V at fast_hot), where vref's NMOS sink still
+saturates. vref keeps its two buffers.
 
 Replica
 -------
@@ -99,11 +101,18 @@ Each entry gives the cause and the fix.
   P and N cycles moved both by about 15 mV over a trial. A MOS decoupling capacitor of about
   45 pF was added to each (NMOS to VSS on vtp, PMOS to VDD on vtn, which stay inverted at every
   corner), and the buffers' Miller capacitors were raised to keep the phase margin.
-- **Output conductance of the replica (open).** Each dump moves P or N by about 70 mV, and the
-  replica's own output conductance (about 5 % of its Gm) then makes the average current of a P
-  cycle differ from that of an N cycle. With the dump at the start of each cycle the loop
-  balances about 6 % below the target Gm. Dumping in the middle of the cycle cancels that term,
-  but the packet then depends on the integrated voltage and the loop balanced 7 % above the
-  target. Larger hold capacitors reduce the error only in proportion and cost comparator margin.
-  A cascode between the replica's output and the steering, biased at the trip level, is the fix
-  we see.
+- **Incomplete dumps at slow_cold.** With 2 um NMOS switches, Csc's top plate had not reached N
+  and its bottom plate had not reached vtp by the end of phi1 at slow_cold (0.54 V against
+  0.52 V, 0.56 V against 0.61 V), because levels near 0.5 V leave either device about 0.1 V of
+  overdrive at 1.14 V. The N packet was short and the loop settled 13 % below its target. The
+  switches to N and vtp are now wide transmission gates.
+- **Loop balance against the DC Gm (open).** The loop does not balance at the Gm that the
+  operating-point measurement of the cal bench gives. With a Csc scaled up by 1.25, so that the
+  search lands inside the DAC's range at typ, the loop settled 6 to 7 % below the measured
+  target while the dumps were slow, and with faster switches the main design settled 10 %
+  above it. Each dump moves P or N by about 70 mV, and both the replica's output conductance and
+  the packet's own dependence on the hold node's voltage turn that ripple into a Gm error of
+  this size: dumping in the middle of each cycle instead of at its start moved the balance
+  from 6 % below to 7 % above. Holding the replica's output at a fixed level (a cascode between
+  the output and the steering, biased at the trip level) and checking the switch parasitics on
+  Csc's plates are the next steps.
