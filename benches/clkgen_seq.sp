@@ -43,7 +43,8 @@ Cw1n phi1n 0 10f
 .meas tran gap_fall_n_ps param='1e12*(t_phi2n_fall-t_phi1_fall)'
 .meas tran t_phi1n_rise when v(phi1n)={vddd/2} rise=1 td=170n
 .meas tran gap_fall_1n_ps param='1e12*(t_phi2_rise-t_phi1n_rise)'
-.meas tran delay_phi1_ps trig v(clk) val={vddd/2} rise=1 td=170n targ v(phi1) val={vddd/2} rise=1 td=170n
+.meas tran delay_phi1 trig v(clk) val={vddd/2} rise=1 td=170n targ v(phi1) val={vddd/2} rise=1 td=170n
+.meas tran delay_phi1_ps param='1e12*delay_phi1'
 .meas tran phi1_high_ns param='1e9*(t_phi1_fall-t_phi1_rise)'
 
 * IDLE

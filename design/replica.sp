@@ -130,6 +130,16 @@ XMrp1 p settle rp vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMrp2 rp phi2 dump vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMrn1 n settle rn vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMrn2 rn phi2 dump vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* P to N short
+* The dump diode sets only the common mode. The difference must fall to 0.1 %
+* of the last trial's within the 19 ns of phi2 at slow_cold, or the next
+* decision inherits it, so P and N are shorted through wide switches of
+* their own (about 2 ns with 2.5 pF on each side).
+XMs1 p settle sx vss sg13_lv_nmos w=32u l=0.13u ng=16
+XMs2 sx phi2 n vss sg13_lv_nmos w=16u l=0.13u ng=8
+XMs2q sx phi2n n vdd sg13_lv_pmos w=32u l=0.13u ng=16
+Cw_sx sx vss 5f
 Cw_p p vss 10f
 Cw_n n vss 10f
 .ends replica

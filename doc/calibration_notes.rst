@@ -76,6 +76,135 @@ diode and the k = 1 local vcm diode) with a 2.5 pF MOS decoupling capacitor, so 
 within the settle cycle. The local vcm diode and the ladder centre ride on that rail, so the
 trip points and the chop centre move together when the chopped current moves the rail.
 
+Results
+-------
+
+All figures are from the schematic, one run at each corner, with the cal bench (``signoff sim
+... cal --samples 0``), the vref bench, the clkgen_seq bench and the cmp bench.
+
+.. list-table:: cal bench
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Cycles
+     - Gm at the code (uS)
+     - Target (uS)
+     - err_pct
+     - untrimmed_pct
+     - P, N swing (mV)
+     - Transient wall, CPU (s)
+   * - typ
+     - 5
+     - 33.78
+     - 271.6
+     - 250.0
+     - 8.6
+     - 28.0
+     - 150, 140
+     - 94.6, 94.3
+   * - slow_cold
+     - 43
+     - 33.78
+     - 251.0
+     - 274.8
+     - 8.7 (below)
+     - -11.2
+     - 114, 99
+     - 96.6, 96.4
+   * - fast_hot
+     - 6
+     - 33.78
+     - 307.8
+     - 225.2
+     - 36.7
+     - 64.5
+     - 243, 193
+     - 115.3, 114.4
+
+The transient is the replica loop at the ``cal_loop`` level with the logic in d_cosim, 1.41 us
+from the operating point, and its times were taken with three other ngspice runs sharing the
+machine. The replica's offset was below 0.7 mV at every corner. The first cut took about
+6 minutes for the same transient.
+
+``set xtrtol=7`` restores ngspice's truncation-error tolerance, which the XSPICE devices cut to
+1. We compared the same decks with and without it. The codes are the same, and P - N at the last
+decision moves by 1.1 mV at typ and 0.2 mV at slow_cold, about a quarter of an LSB (4.8 mV) at
+most, while the transient takes half the CPU time. The loop deck keeps reltol 1e-4, as top does.
+
+.. list-table:: xtrtol check (cal bench)
+   :header-rows: 1
+
+   * - Corner
+     - xtrtol
+     - Code
+     - P - N at the last strobe (mV)
+     - Transient CPU (s)
+   * - typ
+     - 7
+     - 5
+     - 10.00
+     - 94.3
+   * - typ
+     - default
+     - 5
+     - 11.14
+     - 189.3
+   * - slow_cold
+     - 7
+     - 43
+     - 1.97
+     - 96.4
+   * - slow_cold
+     - default
+     - 43
+     - 2.20
+     - 200.4
+
+.. list-table:: Block benches
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - vref
+     - phase margin, worst of both loops at vcm 0.34, 0.42 and 0.50 V (deg)
+     - 68.9
+     - 71.4
+     - 67.1
+   * - vref
+     - output resistance at 1 kHz, worst (ohm), against 71.6 for 0.001/(f Csc)
+     - 21.6
+     - 20.8
+     - 25.8
+   * - clkgen_seq
+     - non-overlap phi2 to phi1 (ps)
+     - 600
+     - 769
+     - 477
+   * - clkgen_seq
+     - non-overlap phi1 to phi2 (ps)
+     - 217
+     - 299
+     - 154
+   * - clkgen_seq
+     - phi1 rise after CLK (ns)
+     - 0.90
+     - 1.17
+     - 0.69
+   * - cmp
+     - offset (nominal, mV) at vcm 0.34, 0.42, 0.50 V
+     - -0.08, -0.09, -0.09
+     - -0.07, -0.08, -0.08
+     - -0.08, -0.09, -0.09
+
+The cmp bench at typ with 30 mismatch samples gives an offset sigma of 1.13 mV at vcm 0.42 V,
+and 1.67 and 1.68 mV for the copies at 0.34 and 0.50 V, against a design goal of 1.3 mV and the
+specification's 2 mV. The NMOS-input StrongARM decides correctly over the whole common-mode range,
+so no PMOS pair was needed.
+
 Failures met
 ------------
 
@@ -106,6 +235,11 @@ Each entry gives the cause and the fix.
   0.52 V, 0.56 V against 0.61 V), because levels near 0.5 V leave either device about 0.1 V of
   overdrive at 1.14 V. The N packet was short and the loop settled 13 % below its target. The
   switches to N and vtp are now wide transmission gates.
+- **P and N reset through the dump diode only.** Both hold nodes went to the dump diode through
+  two 4 um NMOS in series, so their difference decayed with about 7.5 ns at typ and was left at
+  several percent after the 19 ns of phi2, and each decision inherited part of the last one.
+  Doubling the hold capacitors moved the balance from 8.6 % to 12.8 % above the target at typ,
+  which pointed to the reset. P and N are now also shorted to each other through wide switches.
 - **Loop balance against the DC Gm (open).** The loop does not balance at the Gm that the
   operating-point measurement of the cal bench gives. With a Csc scaled up by 1.25, so that the
   search lands inside the DAC's range at typ, the loop settled 6 to 7 % below the measured
