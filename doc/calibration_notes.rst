@@ -39,8 +39,9 @@ again.
      - StrongARM clock. High for the settle cycle that follows each trial.
 
 With RST_N released between clock edges, the search takes 2 cycles to synchronise, 6 trials of
-5 cycles and 1 cycle to finish, and ``done`` rises 33.8 cycles after the release (Icarus, every
-target code from 0 to 63, and every calibration transient below).
+5 cycles and 1 cycle to finish, and ``done`` rises 33.8 cycles after the release. A short Icarus
+run with an ideal comparator found target codes 0, 1, 31, 32, 37, 62 and 63 exactly, and every
+calibration transient below took 33.78 cycles.
 
 The logic's outputs reach the analog blocks through ``sg13g2_buf_1`` (code, ``cal_en``) and
 ``sg13g2_buf_2`` (sequence, strobe) cells on VDDD in ``cal_loop``. ``clkgen`` has nine kit cells
@@ -73,8 +74,10 @@ Replica
 
 The replica is one gm_pos unit on a header of its own (eight rail units: gm_pos, the k = 2 dump
 diode and the k = 1 local vcm diode) with a 2.5 pF MOS decoupling capacitor, so its rail settles
-within the settle cycle. The local vcm diode and the ladder centre ride on that rail, so the
-trip points and the chop centre move together when the chopped current moves the rail.
+within the settle cycle (in a cal transient at typ it followed a 16 LSB code step with a time
+constant of about 4 ns, vbp's own settling included). The local vcm diode and the ladder centre
+ride on that rail, so the trip points and the chop centre move together when the chopped
+current moves the rail.
 
 Results
 -------
@@ -95,40 +98,47 @@ All figures are from the schematic, one run at each corner, with the cal bench (
      - P, N swing (mV)
      - Transient wall, CPU (s)
    * - typ
-     - 5
+     - 0
      - 33.78
-     - 271.6
+     - 260.0
      - 250.0
-     - 8.6
-     - 28.0
-     - 150, 140
-     - 94.6, 94.3
+     - 4.0
+     - 28.1
+     - 133, 134
+     - 128.0, 121.3
    * - slow_cold
-     - 43
+     - 31
      - 33.78
-     - 251.0
+     - 244.0
      - 274.8
-     - 8.7 (below)
-     - -11.2
-     - 114, 99
-     - 96.6, 96.4
+     - 11.2 (below)
+     - -11.0
+     - 104, 83
+     - 133.9, 124.9
    * - fast_hot
-     - 6
+     - 0
      - 33.78
-     - 307.8
+     - 290.8
      - 225.2
-     - 36.7
-     - 64.5
-     - 243, 193
-     - 115.3, 114.4
+     - 29.1
+     - 64.3
+     - 217, 184
+     - 126.7, 120.5
 
 The transient is the replica loop at the ``cal_loop`` level with the logic in d_cosim, 1.41 us
-from the operating point, and its times were taken with three other ngspice runs sharing the
-machine. The replica's offset was below 0.7 mV at every corner. The first cut took about
-6 minutes for the same transient.
+from the operating point, run with one other ngspice run beside it. It takes 120 to 125 s of CPU,
+just over the 2-minute goal. Before the P to N short was added (see the failures below) the same
+transient took 94 s at typ, 96 s at slow_cold and 114 s at fast_hot, and the first cut took about
+6 minutes. The replica's offset was below 0.7 mV at every corner.
+
+At typ and fast_hot the search ends at code 0 with the replica still above its target, and the
+untrimmed Gm is 28 % and 64 % above it: the DAC's span does not reach down far enough there. At
+slow_cold the search ends at code 31 although the Gm at code 32 is already 11 % below the target,
+so the loop itself is still off there (see the open entry below).
 
 ``set xtrtol=7`` restores ngspice's truncation-error tolerance, which the XSPICE devices cut to
-1. We compared the same decks with and without it. The codes are the same, and P - N at the last
+1. We compared the same decks with and without it, on the loop as it was before the P to N short
+was added. The codes are the same, and P - N at the last
 decision moves by 1.1 mV at typ and 0.2 mV at slow_cold, about a quarter of an LSB (4.8 mV) at
 most, while the transient takes half the CPU time. The loop deck keeps reltol 1e-4, as top does.
 
@@ -210,7 +220,7 @@ Failures met
 
 Each entry gives the cause and the fix.
 
-- **Nine cycles of the sequence in clkgen.** The phase sequence of the first cut lived in clkgen
+- **Sequence in clkgen.** The phase sequence of the first cut lived in clkgen
   as a one-hot ring of kit flops, which forced most of the smallest time steps. The sequence is
   now in ``cal_sar``, and clkgen makes only phi1 and phi2.
 - **Settle cycle too short for a registered decision.** A decision registered on the edge after
@@ -226,8 +236,8 @@ Each entry gives the cause and the fix.
 - **Reset to the local vcm.** Resetting P and N to the replica's vcm diode pulled the ladder's
   centre 33 mV away from the replica's trip point, and it had not recovered when integration
   began.
-- **Reference ripple.** With 9.6 pF on vtp and vtn, the 0.25 pC drawn in a settle-free pattern of
-  P and N cycles moved both by about 15 mV over a trial. A MOS decoupling capacitor of about
+- **Reference ripple.** With 9.6 pF on vtp and vtn, the 0.25 pC that each dump draws, in a
+  pattern that changes over the five cycles of a trial, moved both by about 15 mV. A MOS decoupling capacitor of about
   45 pF was added to each (NMOS to VSS on vtp, PMOS to VDD on vtn, which stay inverted at every
   corner), and the buffers' Miller capacitors were raised to keep the phase margin.
 - **Incomplete dumps at slow_cold.** With 2 um NMOS switches, Csc's top plate had not reached N
@@ -240,13 +250,13 @@ Each entry gives the cause and the fix.
   several percent after the 19 ns of phi2, and each decision inherited part of the last one.
   Doubling the hold capacitors moved the balance from 8.6 % to 12.8 % above the target at typ,
   which pointed to the reset. P and N are now also shorted to each other through wide switches.
-- **Loop balance against the DC Gm (open).** The loop does not balance at the Gm that the
-  operating-point measurement of the cal bench gives. With a Csc scaled up by 1.25, so that the
-  search lands inside the DAC's range at typ, the loop settled 6 to 7 % below the measured
-  target while the dumps were slow, and with faster switches the main design settled 10 %
-  above it. Each dump moves P or N by about 70 mV, and both the replica's output conductance and
-  the packet's own dependence on the hold node's voltage turn that ripple into a Gm error of
-  this size: dumping in the middle of each cycle instead of at its start moved the balance
-  from 6 % below to 7 % above. Holding the replica's output at a fixed level (a cascode between
-  the output and the steering, biased at the trip level) and checking the switch parasitics on
-  Csc's plates are the next steps.
+- **Loop balance against the DC Gm (open).** The loop does not yet balance at the Gm that the
+  operating-point measurement of the cal bench gives. At slow_cold it stops at code 31 where the
+  replica is 11 % below its target. With a Csc scaled up by 1.25 at typ, so that the search lands
+  inside the DAC's span, it settled 6 to 7 % below the target while the dumps were slow, and
+  moving the dump from the start to the middle of each cycle moved that to 7 % above. Each dump
+  moves P or N by about 70 mV, and the packet's dependence on the hold node's voltage, the
+  replica's output conductance and the charge injection of the wide dump switches are the terms
+  of that size that we have not separated. A cascode between the replica's output and the
+  steering, biased at the trip level, would remove the second. These runs were made before the
+  P to N short was added and are not repeated here.
