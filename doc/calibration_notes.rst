@@ -250,6 +250,8 @@ Each entry gives the cause and the fix.
   several percent after the 19 ns of phi2, and each decision inherited part of the last one.
   Doubling the hold capacitors moved the balance from 8.6 % to 12.8 % above the target at typ,
   which pointed to the reset. P and N are now also shorted to each other through wide switches.
+  With that short at half the width the transient took 113 s (typ) and 117 s (slow_cold) of CPU,
+  but the codes moved from 0 to 1 and from 31 to 37, so the full width stays.
 - **Loop balance against the DC Gm (open).** The loop does not yet balance at the Gm that the
   operating-point measurement of the cal bench gives. At slow_cold it stops at code 31 where the
   replica is 11 % below its target. With a Csc scaled up by 1.25 at typ, so that the search lands
