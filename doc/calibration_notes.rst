@@ -47,8 +47,9 @@ The logic's outputs reach the analog blocks through ``sg13g2_buf_1`` (code, ``ca
 ``sg13g2_buf_2`` (sequence, strobe) cells on VDDD in ``cal_loop``. ``clkgen`` has nine kit cells
 (a NAND and an inverter for the gate, two cross-coupled NORs, a delay cell and four output
 inverters) and no flop. The replica's switches take the logic's signals and the phases directly,
-so its only kit cells are the static slope decode. The loop now has 14 kit cells that switch
-during a calibration, where the first cut had 47 (31 in clkgen and 16 in the replica).
+so its only kit cells are the static slope decode. clkgen and the five sequence buffers make
+14 kit cells on the clock's path, where the first cut had 47 (31 in clkgen and 16 in the
+replica's decode).
 
 SC resistor and references
 --------------------------
@@ -58,8 +59,9 @@ a P cycle its top plate goes to vtn and its bottom plate to P, which takes 1.5 C
 In an N cycle the plates are swapped (top to N, bottom to vtp), which gives N the same charge.
 The replica's input ladder (5, 1, 1 and 5 rppd units) spans vtp to vtn with its centre on the
 replica's own vcm diode, so dV = VDD/48 and the balance Gm = 18 f Csc is a ratio of the clock and
-the MIM. Csc is 0.5589 pF at typ including unit A and half of the plates' switch parasitics,
-which puts the balance half an LSB above the 0.25 mS unit target.
+the MIM. Csc was sized for 0.5589 pF at typ with unit A and an estimate of 3 fF for the plates'
+switch parasitics, which puts the balance half an LSB above the 0.25 mS unit target. The dump
+switches were widened since (see the failures below), which adds to that parasitic.
 
 We did not keep the scheme with Csc charged between vcm + Vt and vcm. Its packets need no
 reference below vcm, but the replica's input ladder still needs an end below vcm at a distance
