@@ -138,6 +138,11 @@ untrimmed Gm is 28 % and 64 % above it: the DAC's span does not reach down far e
 slow_cold the search ends at code 31 although the Gm at code 32 is already 11 % below the target,
 so the loop itself is still off there (see the open entry below).
 
+The whole circuit (top bench, typ) now takes 5.2 minutes of wall time, against 36.8 in the
+first cut. It ended the search after 33.78 cycles at code 0, the code that the loop-only deck
+finds at typ, and drew 4.25 mW. Its rise_ns of -3.04 ns misses the function row because the
+code rails at the bottom of the DAC's span.
+
 ``set xtrtol=7`` restores ngspice's truncation-error tolerance, which the XSPICE devices cut to
 1. We compared the same decks with and without it, on the loop as it was before the P to N short
 was added. The codes are the same, and P - N at the last
