@@ -141,7 +141,9 @@ so the loop itself is still off there (see the open entry below).
 The whole circuit (top bench, typ) now takes 5.2 minutes of wall time, against 36.8 in the
 first cut. It ended the search after 33.78 cycles at code 0, the code that the loop-only deck
 finds at typ, and drew 4.25 mW. Its rise_ns of -3.04 ns misses the function row because the
-code rails at the bottom of the DAC's span.
+code rails at the bottom of the DAC's span. At slow_cold top took 5.2 minutes, ended after
+33.78 cycles and drew 2.99 mW, but found code 3 where the loop-only deck finds 31. The two decks
+do not yet agree there (an open item of the loop's accuracy, below), and rise_ns was -5.17 ns.
 
 ``set xtrtol=7`` restores ngspice's truncation-error tolerance, which the XSPICE devices cut to
 1. We compared the same decks with and without it, on the loop as it was before the P to N short
@@ -268,4 +270,7 @@ Each entry gives the cause and the fix.
   replica's output conductance and the charge injection of the wide dump switches are the terms
   of that size that we have not separated. A cascode between the replica's output and the
   steering, biased at the trip level, would remove the second. These runs were made before the
-  P to N short was added and are not repeated here.
+  P to N short was added and are not repeated here. At slow_cold the whole circuit (top) found
+  code 3 and the loop-only deck code 31, so the loop's decisions there are near balance over a
+  wide span of codes and follow small differences between the decks (the filter's load on vbp,
+  vtl and vcm, the supply ramp, and xtrtol).
