@@ -1,0 +1,276 @@
+Calibration loop notes
+======================
+
+The replica loop sets the DAC code after reset. ``cal_sar`` runs the search and the whole trial
+sequence, ``clkgen`` only makes the two non-overlapping phases of the switched-capacitor (SC)
+resistor, and the replica, the references and the comparator are analog blocks between them.
+Figures in this note are from the schematic.
+
+Trial sequence
+--------------
+
+Every trial takes five clock cycles: one settle cycle, then four integration cycles in the order
+P N N P, so that a linear drift of the replica cancels. The search registers change on the rising
+edge of CLK. phi1 (CLK high) dumps Csc at the start of each cycle and phi2 (CLK low) charges it
+again.
+
+.. list-table:: Logic outputs (``rtl/cal_sar.sv``)
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - ``code[5:0]``
+     - DAC code. It rests at 32 in reset. The bit under decision follows the comparator
+       combinationally while ``strobe`` is high, so the DAC moves a few nanoseconds after a trial
+       ends and the new code has the whole settle cycle.
+   * - ``cal_en``
+     - Enables phi1 and phi2. Low in reset and after the search, when phi2 stays high.
+   * - ``done``
+     - Search finished.
+   * - ``settle``
+     - Settle cycle (and idle). The replica output goes to its dump diode, and P and N are reset
+       to it during phi2.
+   * - ``sel_p``, ``sel_n``
+     - The replica output integrates on P or on N, and phi1 dumps Csc into that node.
+   * - ``chop``
+     - Replica input on the upper tap. Equal to the complement of ``sel_n``, so the input
+       transmission gates need no local inverter.
+   * - ``strobe``
+     - StrongARM clock. High for the settle cycle that follows each trial.
+
+With RST_N released between clock edges, the search takes 2 cycles to synchronise, 6 trials of
+5 cycles and 1 cycle to finish, and ``done`` rises 33.8 cycles after the release. A short Icarus
+run with an ideal comparator found target codes 0, 1, 31, 32, 37, 62 and 63 exactly, and every
+calibration transient below took 33.78 cycles.
+
+The logic's outputs reach the analog blocks through ``sg13g2_buf_1`` (code, ``cal_en``) and
+``sg13g2_buf_2`` (sequence, strobe) cells on VDDD in ``cal_loop``. ``clkgen`` has nine kit cells
+(a NAND and an inverter for the gate, two cross-coupled NORs, a delay cell and four output
+inverters) and no flop. The replica's switches take the logic's signals and the phases directly,
+so its only kit cells are the static slope decode. clkgen and the five sequence buffers make
+14 kit cells on the clock's path, where the first cut had 47 (31 in clkgen and 16 in the
+replica's decode).
+
+SC resistor and references
+--------------------------
+
+vref holds vtp and vtn VDD/8 above and below vcm. Csc is charged between them in phi2. In phi1 of
+a P cycle its top plate goes to vtn and its bottom plate to P, which takes 1.5 Csc VDD/4 from P.
+In an N cycle the plates are swapped (top to N, bottom to vtp), which gives N the same charge.
+The replica's input ladder (5, 1, 1 and 5 rppd units) spans vtp to vtn with its centre on the
+replica's own vcm diode, so dV = VDD/48 and the balance Gm = 18 f Csc is a ratio of the clock and
+the MIM. Csc was sized for 0.5589 pF at typ with unit A and an estimate of 3 fF for the plates'
+switch parasitics, which puts the balance half an LSB above the 0.25 mS unit target. The dump
+switches were widened since (see the failures below), which adds to that parasitic.
+
+We did not keep the scheme with Csc charged between vcm + Vt and vcm. Its packets need no
+reference below vcm, but the replica's input ladder still needs an end below vcm at a distance
+that is a ratio of Vt, so a third buffered level would be needed, and vcm itself would need a
+buffer for the SC charge. With both ends of the ladder VDD/8 from vcm, the two halves have equal
+resistance and the sum of the tap drops does not depend on the local vcm, and vtn stays at 0.17 V
+or more at every corner (vcm 0.34 V and VDD 1.32 V at fast_hot), where vref's NMOS sink still
+saturates. vref keeps its two buffers.
+
+Replica
+-------
+
+The replica is one gm_pos unit on a header of its own (eight rail units: gm_pos, the k = 2 dump
+diode and the k = 1 local vcm diode) with a 2.5 pF MOS decoupling capacitor, so its rail settles
+within the settle cycle (in a cal transient at typ it followed a 16 LSB code step with a time
+constant of about 4 ns, vbp's own settling included). The local vcm diode and the ladder centre
+ride on that rail, so the trip points and the chop centre move together when the chopped
+current moves the rail.
+
+Results
+-------
+
+All figures are from the schematic, one run at each corner, with the cal bench (``signoff sim
+... cal --samples 0``), the vref bench, the clkgen_seq bench and the cmp bench.
+
+.. list-table:: cal bench
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Cycles
+     - Gm at the code (uS)
+     - Target (uS)
+     - err_pct
+     - untrimmed_pct
+     - P, N swing (mV)
+     - Transient wall, CPU (s)
+   * - typ
+     - 0
+     - 33.78
+     - 260.0
+     - 250.0
+     - 4.0
+     - 28.1
+     - 133, 134
+     - 128.0, 121.3
+   * - slow_cold
+     - 31
+     - 33.78
+     - 244.0
+     - 274.8
+     - 11.2 (below)
+     - -11.0
+     - 104, 83
+     - 133.9, 124.9
+   * - fast_hot
+     - 0
+     - 33.78
+     - 290.8
+     - 225.2
+     - 29.1
+     - 64.3
+     - 217, 184
+     - 126.7, 120.5
+
+The transient is the replica loop at the ``cal_loop`` level with the logic in d_cosim, 1.41 us
+from the operating point, run with one other ngspice run beside it. It takes 120 to 125 s of CPU,
+just over the 2-minute goal. Before the P to N short was added (see the failures below) the same
+transient took 94 s at typ, 96 s at slow_cold and 114 s at fast_hot, and the first cut took about
+6 minutes. The replica's offset was below 0.7 mV at every corner.
+
+At typ and fast_hot the search ends at code 0 with the replica still above its target, and the
+untrimmed Gm is 28 % and 64 % above it: the DAC's span does not reach down far enough there. At
+slow_cold the search ends at code 31 although the Gm at code 32 is already 11 % below the target,
+so the loop itself is still off there (see the open entry below).
+
+The whole circuit (top bench, typ) now takes 5.2 minutes of wall time, against 36.8 in the
+first cut. It ended the search after 33.78 cycles at code 0, the code that the loop-only deck
+finds at typ, and drew 4.25 mW. Its rise_ns of -3.04 ns misses the function row because the
+code rails at the bottom of the DAC's span. At slow_cold top took 5.2 minutes, ended after
+33.78 cycles and drew 2.99 mW, but found code 3 where the loop-only deck finds 31. The two decks
+do not yet agree there (an open item of the loop's accuracy, below), and rise_ns was -5.17 ns.
+
+``set xtrtol=7`` restores ngspice's truncation-error tolerance, which the XSPICE devices cut to
+1. We compared the same decks with and without it, on the loop as it was before the P to N short
+was added. The codes are the same, and P - N at the last
+decision moves by 1.1 mV at typ and 0.2 mV at slow_cold, about a quarter of an LSB (4.8 mV) at
+most, while the transient takes half the CPU time. The loop deck keeps reltol 1e-4, as top does.
+
+.. list-table:: xtrtol check (cal bench)
+   :header-rows: 1
+
+   * - Corner
+     - xtrtol
+     - Code
+     - P - N at the last strobe (mV)
+     - Transient CPU (s)
+   * - typ
+     - 7
+     - 5
+     - 10.00
+     - 94.3
+   * - typ
+     - default
+     - 5
+     - 11.14
+     - 189.3
+   * - slow_cold
+     - 7
+     - 43
+     - 1.97
+     - 96.4
+   * - slow_cold
+     - default
+     - 43
+     - 2.20
+     - 200.4
+
+.. list-table:: Block benches
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - vref
+     - phase margin, worst of both loops at vcm 0.34, 0.42 and 0.50 V (deg)
+     - 68.9
+     - 71.4
+     - 67.1
+   * - vref
+     - output resistance at 1 kHz, worst (ohm), against 71.6 for 0.001/(f Csc)
+     - 21.6
+     - 20.8
+     - 25.8
+   * - clkgen_seq
+     - non-overlap phi2 to phi1 (ps)
+     - 600
+     - 769
+     - 477
+   * - clkgen_seq
+     - non-overlap phi1 to phi2 (ps)
+     - 217
+     - 299
+     - 154
+   * - clkgen_seq
+     - phi1 rise after CLK (ns)
+     - 0.90
+     - 1.17
+     - 0.69
+   * - cmp
+     - offset (nominal, mV) at vcm 0.34, 0.42, 0.50 V
+     - -0.08, -0.09, -0.09
+     - -0.07, -0.08, -0.08
+     - -0.08, -0.09, -0.09
+
+The cmp bench at typ with 30 mismatch samples gives an offset sigma of 1.13 mV at vcm 0.42 V,
+and 1.67 and 1.68 mV for the copies at 0.34 and 0.50 V, against a design goal of 1.3 mV and the
+specification's 2 mV. The NMOS-input StrongARM decides correctly over the whole common-mode range,
+so no PMOS pair was needed.
+
+Failures met
+------------
+
+Each entry gives the cause and the fix.
+
+- **Sequence in clkgen.** The phase sequence of the first cut lived in clkgen
+  as a one-hot ring of kit flops, which forced most of the smallest time steps. The sequence is
+  now in ``cal_sar``, and clkgen makes only phi1 and phi2.
+- **Settle cycle too short for a registered decision.** A decision registered on the edge after
+  the strobe leaves the new code one cycle late, and a half-cycle strobe leaves 20 ns to settle.
+  The decided bit now follows the comparator's latch combinationally during the strobe cycle.
+- **Dump with the previous cycle's polarity.** phi1 rose about 0.3 ns after the clock edge, at the
+  same time as the logic's new ``sel_p`` and ``sel_n``, so each change of polarity began with a
+  short dump into the node just left (P fell 28 mV at a P to N change). A delay cell in the
+  feedback to phi1's NOR now holds phi1 back until 0.5 to 0.9 ns after the edge.
+- **vcm loaded by the SC resistor and the resets.** Dumping Csc into vcm and resetting P and N to
+  it moved vcm by 20 to 65 mV a trial, because vcm is the high-impedance diode of idac. The SC
+  resistor now uses only vtp and vtn, and P and N are reset to the replica's dump diode.
+- **Reset to the local vcm.** Resetting P and N to the replica's vcm diode pulled the ladder's
+  centre 33 mV away from the replica's trip point, and it had not recovered when integration
+  began.
+- **Reference ripple.** With 9.6 pF on vtp and vtn, the 0.25 pC that each dump draws, in a
+  pattern that changes over the five cycles of a trial, moved both by about 15 mV. A MOS decoupling capacitor of about
+  45 pF was added to each (NMOS to VSS on vtp, PMOS to VDD on vtn, which stay inverted at every
+  corner), and the buffers' Miller capacitors were raised to keep the phase margin.
+- **Incomplete dumps at slow_cold.** With 2 um NMOS switches, Csc's top plate had not reached N
+  and its bottom plate had not reached vtp by the end of phi1 at slow_cold (0.54 V against
+  0.52 V, 0.56 V against 0.61 V), because levels near 0.5 V leave either device about 0.1 V of
+  overdrive at 1.14 V. The N packet was short and the loop settled 13 % below its target. The
+  switches to N and vtp are now wide transmission gates.
+- **P and N reset through the dump diode only.** Both hold nodes went to the dump diode through
+  two 4 um NMOS in series, so their difference decayed with about 7.5 ns at typ and was left at
+  several percent after the 19 ns of phi2, and each decision inherited part of the last one.
+  Doubling the hold capacitors moved the balance from 8.6 % to 12.8 % above the target at typ,
+  which pointed to the reset. P and N are now also shorted to each other through wide switches.
+  With that short at half the width the transient took 113 s (typ) and 117 s (slow_cold) of CPU,
+  but the codes moved from 0 to 1 and from 31 to 37, so the full width stays.
+- **Loop balance against the DC Gm (open).** The loop does not yet balance at the Gm that the
+  operating-point measurement of the cal bench gives. At slow_cold it stops at code 31 where the
+  replica is 11 % below its target. With a Csc scaled up by 1.25 at typ, so that the search lands
+  inside the DAC's span, it settled 6 to 7 % below the target while the dumps were slow, and
+  moving the dump from the start to the middle of each cycle moved that to 7 % above. Each dump
+  moves P or N by about 70 mV, and the packet's dependence on the hold node's voltage, the
+  replica's output conductance and the charge injection of the wide dump switches are the terms
+  of that size that we have not separated. A cascode between the replica's output and the
+  steering, biased at the trip level, would remove the second. These runs were made before the
+  P to N short was added and are not repeated here. At slow_cold the whole circuit (top) found
+  code 3 and the loop-only deck code 31, so the loop's decisions there are near balance over a
+  wide span of codes and follow small differences between the decks (the filter's load on vbp,
+  vtl and vcm, the supply ramp, and xtrtol).
