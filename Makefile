@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/ensdelayslope.toml
 
-.PHONY: all rtl venv cosim-check test poles typ signoff sim cells clean
+.PHONY: all rtl venv cosim-check test poles typ signoff sim cells stepcheck clean
 
 all: rtl
 
@@ -57,6 +57,12 @@ sim: rtl venv
 
 cells: rtl venv
 	$(RUN) $(SIGNOFF) sim $(CONFIG) cells --corner $(CORNER) --samples 0
+
+# STEP CHECK
+# The transient figures with the time step halved once, against a plain run (doc/bench_times.rst).
+stepcheck: rtl venv
+	$(RUN) $(SIGNOFF) sim $(CONFIG) env top --corner $(CORNER) --samples 0 --out build/signoff/stepcheck.full
+	$(RUN) $(SIGNOFF) sim $(CONFIG) env top --corner $(CORNER) --samples 0 --at step_scale=0.5 --out build/signoff/stepcheck.half
 
 signoff: rtl venv
 	$(RUN) $(SIGNOFF) run $(CONFIG)

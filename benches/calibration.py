@@ -28,10 +28,7 @@ Vslope0 slope0 0 {slope0}
 LOOP = """\
 .include design/cal_loop.sp
 Xloop vdd vddd vss clk slope1 slope0 cal_en settle sel_p sel_n chop strobe d5 d4 d3 d2 d1 d0 cmp_out vbp vtl vcm cal_loop
-XRfbp vbp vbpf vss rppd w=0.5u l=40u b=0
-XRftl vtl vtlf vss rppd w=0.5u l=40u b=0
-XCfbp vbpf vss cap_cmim w=50u l=50u
-XCftl vtlf vss cap_cmim w=50u l=50u
+Xlp vbp vtl vbpf vtlf vss biaslp
 Vvss vss 0 0
 Vslope1 slope1 0 {slope1}
 Vslope0 slope0 0 {slope0}
@@ -88,11 +85,18 @@ echo "cm_min = $&cm_min_v"
 .endc
 """
 
+# The logic's idle state after the search: the replica's output on its dump, the
+# comparator stopped.
 FIXED = """\
 Vvdd vdd 0 {{vdd}}
 Vvddd vddd 0 {{vddd}}
 Vclk clk 0 0
 Vcal cal_en 0 0
+Vsettle settle 0 {{vddd}}
+Vselp sel_p 0 0
+Vseln sel_n 0 0
+Vchop chop 0 {{vddd}}
+Vstrobe strobe 0 0
 Vd5 d5 0 {d5}
 Vd4 d4 0 {d4}
 Vd3 d3 0 {d3}

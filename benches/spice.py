@@ -9,7 +9,6 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 COSIM = ROOT / "build" / "rtl" / "cal_sar_cosim"
 
 
@@ -35,13 +34,13 @@ def corner():
 
 
 def folder():
+    """The run's folder. ngspice reads signoff's own .spiceinit from SPICE_USERINIT_DIR, so none
+    is written here: a file in the folder would take its place."""
     path = pathlib.Path(setting("SIGNOFF_DIR"))
     path.mkdir(parents=True, exist_ok=True)
-    osdi_dir = pathlib.Path(setting("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi_dir / name}" for name in OSDI]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (path / ".spiceinit").write_text("\n".join(lines) + "\n")
+    init = pathlib.Path(setting("SPICE_USERINIT_DIR")) / ".spiceinit"
+    if not init.is_file():
+        raise SimulationError(f"{init} is missing")
     return path
 
 

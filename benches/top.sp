@@ -41,12 +41,13 @@ Bsig sig 0 v = {amp}*(v(tri1)*sin(2*pi*0.15e9*(time-{tb1})) + v(tri2)*sin(2*pi*0
 Rsig sig in 100
 
 * STEP BOUND
-* Breakpoints every 10 ps over the 0.6 GHz burst and every 40 ps over the
-* 0.15 GHz one (the same share of a period) keep the integration error off
-* the envelope delays; elsewhere the step is left to error control.
-.param step_scale=1
-Vbrk1 brk1 0 pulse(0 1 {tb1-60n} {20p*step_scale} {20p*step_scale} 0 {40p*step_scale} {floor(120n/(40p*step_scale))})
-Vbrk2 brk2 0 pulse(0 1 {tb2-60n} {5p*step_scale} {5p*step_scale} 0 {10p*step_scale} {floor(120n/(10p*step_scale))})
+* Gear at the steps that error control takes over a burst makes every capacitor look larger
+* and moves the envelope delays by hundreds of picoseconds. Triangle pulses on a dummy node put
+* a breakpoint every 25 ps over the 0.6 GHz burst (steps of 10 ps or less) and every 100 ps over
+* the 0.15 GHz one, the same share of a period. step_scale=0.5 halves both for the step check.
+.param step_scale=1 per1={200p*step_scale} per2={50p*step_scale}
+Vbrk1 brk1 0 pulse(0 1 {tb1-60n} {per1/2-0.5p} {per1/2-0.5p} 1p {per1} {floor(120n/per1)})
+Vbrk2 brk2 0 pulse(0 1 {tb2-60n} {per2/2-0.5p} {per2/2-0.5p} 1p {per2} {floor(120n/per2)})
 Rbrk1 brk1 0 1meg
 Rbrk2 brk2 0 1meg
 
@@ -58,6 +59,7 @@ Cload out vss 150f
 .save v(in) v(out) v(rst_n) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd_s) v(vddd_s) i(Vvdd) i(Vvddd)
 .csparam logic_high={vddd}
 .control
+set xtrtol=7
 tran 10n 4.36u
 let half = logic_high / 2
 meas tran t_release when v(rst_n)=$&half rise=1

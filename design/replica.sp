@@ -42,7 +42,7 @@ Cw_gin gin vss 3f
 * A header of its own with a small decoupling capacitor, so the rail settles
 * within the settle cycle. The chopped input moves this rail, but the local
 * vcm diode and the ladder centre ride on it, so the trip points move with it.
-XH hr vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2          $ 8 rail units, as in rail
+XH hr vbp vdd vdd sg13_lv_pmos w=94u l=0.5u ng=19       $ 9.4 rail units: gm_pos 6.4, dump 2, vcm 1
 XDH vss hr vss vss sg13_lv_nmos w=20u l=10u ng=2        $ about 2.5 pF
 Cw_hr hr vss 10f
 

@@ -198,45 +198,50 @@ def allpass(f, f0, q):
     return -(s**2 - s * w0 / q + w0**2) / (s**2 + s * w0 / q + w0**2)
 
 
-NAMES = ["k1", "kx", "kqa", "kqb", "k2", "k3", "c_a", "c_b", "kl1", "kld"]
+NAMES = ["k1", "kx", "kqa", "kqb", "k2", "k3", "c_a", "c_b", "kl0", "kl1", "kld", "c_hp"]
 
 
-def unpack(x, ratio, c_hp, k_l0):
-    p = dict(zip(NAMES, np.exp(x)))
-    p["kl0"] = k_l0
-    p["c_hp"] = c_hp
-    return p
+def unpack(x):
+    return dict(zip(NAMES, np.exp(x)))
 
 
 def fit_cell(f0, q, units, load, k_l0, cap=0.5e-12):
     """Element values of one cell whose in-place OUT/IN is the ideal section."""
     neg_gm = abs(units["neg"][2][0])
     pos_gm = abs(units["pos"][2][0])
-    ratio = neg_gm / pos_gm
     w0 = 2 * np.pi * f0
     g = w0 * cap / (2 * q)
     gm23 = math.sqrt(max((w0 * cap) ** 2 - g * g, 1e-12))
     g_diode = abs(diode(units["neg"])[0])
     c_hp = cap / 2
-    start = {"k1": 2 * g / neg_gm, "kx": g * 0.6 / g_diode, "kqa": g / g_diode, "kqb": g / g_diode,
-             "k2": gm23 / pos_gm, "k3": gm23 / neg_gm, "c_a": 0.4e-12, "c_b": 0.4e-12,
-             "kl1": 2 * k_l0, "kld": k_l0}
+    # Starts that split Gm2 Gm3 differently: gm_pos carries far more capacitance per mS than
+    # gm_neg, so a small Gm2 against a large Gm3 can be the only way to the section's w0.
+    starts = []
+    for split in (1.0, 0.5, 0.25):
+        for level in (1.0, 0.5):
+            starts.append({"k1": 2 * g / neg_gm, "kx": g * 0.6 / g_diode, "kqa": g / g_diode,
+                           "kqb": g / g_diode, "k2": split * gm23 / pos_gm, "k3": gm23 / split / neg_gm,
+                           "c_a": 0.3e-12, "c_b": 0.3e-12, "kl0": level * k_l0,
+                           "kl1": 2 * level * k_l0, "kld": level * k_l0, "c_hp": c_hp * level})
     inside = (FREQ >= FIT_BAND[0]) & (FREQ <= FIT_BAND[1])
     f = FREQ[inside]
     target = allpass(f, f0, q)
     band_units = {name: y[:, inside] for name, y in units.items()}
 
     def residual(x):
-        h, _ = cell_network(unpack(x, ratio, c_hp, k_l0), band_units, f, load[inside])
+        h, _ = cell_network(unpack(x), band_units, f, load[inside])
         error = h / target - 1
         return np.concatenate([error.real, error.imag])
 
-    x0 = np.log([start[name] for name in NAMES])
-    lower = np.log([0.3, 0.1, 0.05, 0.05, 0.3, 0.3, MIM_MIN, MIM_MIN, 1.0, 1.0])
-    upper = np.log([60, 30, 30, 30, 60, 60, 1.2e-12, 1.2e-12, 60, 40])
-    solution = least_squares(residual, np.clip(x0, lower + 1e-9, upper - 1e-9), bounds=(lower, upper),
-                             x_scale=1.0, max_nfev=4000)
-    p = unpack(solution.x, ratio, c_hp, k_l0)
+    lower = np.log([0.3, 0.1, 0.05, 0.05, 0.3, 0.3, MIM_MIN, MIM_MIN, 1.0, 1.0, 1.0, 0.05e-12])
+    upper = np.log([60, 30, 30, 30, 60, 60, 1.2e-12, 1.2e-12, 12, 60, 40, 0.5e-12])
+    best = None
+    for start in starts:
+        x0 = np.clip(np.log([start[name] for name in NAMES]), lower + 1e-9, upper - 1e-9)
+        solution = least_squares(residual, x0, bounds=(lower, upper), max_nfev=3000)
+        if best is None or solution.cost < best.cost:
+            best = solution
+    p = unpack(best.x)
     h_full, y_in = cell_network(p, units, FREQ, load)
     error = np.abs(h_full[inside] / target - 1)
     return p, y_in, float(np.max(error))
