@@ -22,12 +22,16 @@ from analysis import groupdelay, wrdata  # noqa: E402
 
 NODES = ["v(in)", "v(xdut.xfilt.f0)", "v(xdut.xfilt.f1)", "v(xdut.xfilt.f2)", "v(xdut.xfilt.f3)",
          "v(xdut.xfilt.f4)", "v(out)"]
+INNER = [f"v(xdut.xfilt.x{i}.a)" for i in range(1, 5)]
+RAILS = [f"v(xdut.xfilt.x{i}.h)" for i in range(1, 5)]
 
 AC = """\
 Vsig sig 0 dc 0 ac 1
 Rsig sig in 100
-.save {nodes}
+.save {nodes} {rail_nodes}
 .control
+op
+{rails}
 ac lin 601 0.1e9 0.7e9
 set wr_vecnames
 set wr_singlescale
@@ -39,12 +43,19 @@ echo "ac_points = 601"
 
 def main():
     code = int(os.environ["CELLS_CODE"]) if os.environ.get("CELLS_CODE") else calibration.calibrate()[0]
-    nodes = " ".join(NODES)
-    spice.run("cells_ac", calibration.fixed(code, analysis=AC.format(nodes=nodes)), expect=("ac_points",))
+    nodes = " ".join(NODES + INNER)
+    rails = "\n".join(
+        f"let rail{i}_ua = 1e6 * abs(@n.xdut.xfilt.x{i}.xrail.xh.nsg13_lv_pmos[ids])\n"
+        f"let rail{i}_v = v(xdut.xfilt.x{i}.h)\n"
+        f"echo \"ap{i}_rail_ua = $&rail{i}_ua\"\n"
+        f"echo \"ap{i}_rail_v = $&rail{i}_v\"" for i in range(1, 5))
+    figures_op = spice.run("cells_ac", calibration.fixed(code, analysis=AC.format(nodes=nodes, rails=rails, rail_nodes=" ".join(RAILS))),
+                           expect=("ac_points",) + tuple(f"ap{i}_rail_ua" for i in range(1, 5)))
     data = wrdata.read(spice.folder() / "cells_ac.txt")
     freq = wrdata.column(data, "frequency").real
     f0s, qs = poles.read_table(ROOT / "synth" / "cells.csv")
     figures = {"code": code}
+    figures.update({k: v for k, v in figures_op.items() if k.startswith("ap")})
     for i in range(4):
         h = data[NODES[i + 2]] / data[NODES[i + 1]]
         tau = groupdelay.group_delay(freq, -h)
@@ -56,6 +67,7 @@ def main():
         figures[f"ap{i + 1}_fit_rms_ps"] = rms * 1e12
         figures[f"ap{i + 1}_gain_db_min"] = float(np.min(20 * np.log10(np.abs(h))))
         figures[f"ap{i + 1}_gain_db_max"] = float(np.max(20 * np.log10(np.abs(h))))
+        figures[f"ap{i + 1}_a_peak"] = float(np.max(np.abs(data[INNER[i]] / data[NODES[i + 1]])))
     for name, (a, b) in {"inbuf": (0, 1), "outbuf": (5, 6)}.items():
         h = data[NODES[b]] / data[NODES[a]]
         figures[f"{name}_gain_db_600meg"] = float(20 * np.log10(np.abs(np.interp(0.6e9, freq, np.abs(h)))))

@@ -11,55 +11,45 @@ clock instead of the process. Two static pins select the slope.
            +--------+  +-----+  +-----+  +-----+  +-----+  +--------+
    IN ---->| inbuf  |->| ap1 |->| ap2 |->| ap3 |->| ap4 |->| outbuf |----> OUT (150 fF)
   (100 R)  | AC cpl |  +-----+  +-----+  +-----+  +-----+  +--------+
-           +--------+      every transconductor: header gate vbp, triode gate vtl
-                                        ^  (rppd low-pass, 3.8 pF)
-  bias (constant gm) --> idac (6 b) --> vbp, vtl, vcm ------------------+
-                           ^ D[5:0]                                     v
-                           |    CLK --> clkgen --> replica (chopped gm_pos, SC resistor, SLOPE1:0)
-                           |                         ^ vcm, vtp, vtn         | P, N
-                        cal_sar <-- CMP_OUT <-- strongarm + latch <----------+
-               RST_N -->  (SV)  --> CAL_EN, CAL_DONE          vref (buffers) -^
+           +--------+   each block: its own PMOS header (gate VBP) into its own rail,
+                        gm_pos trimmed by VTL; VBP and VTL through biaslp
+  bias (constant gm) --> idac (6 b) --> VBP, VCM; vtlgen (gain loop) --> VTL
+                           ^ D[5:0]
+                           |    CLK --> clkgen (phi1, phi2) --> replica (chopped gm_pos, SC resistor)
+                           |                                           | P, N
+                        cal_sar <-- CMP_OUT <-- strongarm + latch <----+
+               RST_N -->  (SV)  --> CAL_EN, CAL_DONE, trial sequence      vref (vtp, vtn) -^
 ```
+
+## State of the design
+
+The blocks of the revised architecture are built and run together: a unit inverter with no header
+of its own, one current-source header and rail per cell, a segmented DAC that holds its master at
+the headers' drain voltage, a positive transconductor loaded by an inverter of its own kind with a
+gain-trim loop, the trial sequence in the logic, a two-phase clock generator and a replica whose
+switched-capacitor resistor swaps its plates. The calibration runs in 33.8 cycles. The filter
+itself does not yet reach its pole set: gm_pos carries about five times the input capacitance of
+gm_neg for the same gm, so the cells' nodes cannot reach 0.72 to 0.75 GHz (doc/design_notes.rst).
+Every row that misses is listed, with its figure, in `signoff/pending`.
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads, no layout yet)
-at the typical corner, from the CI run's `signoff run signoff/ensdelayslope.toml` unless the run
-column says otherwise. The corners and the mismatch samples are not closed yet: every row that
-misses anywhere is listed, with its worst figure, in `signoff/pending`.
+All figures are from the schematic (transistors with estimated wire loads, no layout yet), from
+the whole `signoff run signoff/ensdelayslope.toml` recorded in `doc/bench_times.rst`, unless the
+run column says otherwise.
 
-| Row | Limit | Figure at typ | Run |
-|---|---|---|---|
-| function_typ: delay rise, 0.15 to 0.6 GHz bursts | at least 1.7 ns | 2.33 ns | top (whole circuit, SAR acting, code 29), see note 1 |
-| cal_cycles: reset release to CAL_DONE | at most 40 | 39.8 cycles | top, see note 1 |
-| power: all supplies, calibrated | at most 12 mW | 7.0 mW | operating point of the core at code 29, see note 2 |
-| gd_linearity: deviation from the linear fit | at most 80 ps | 40.6 ps | filt (calibrated code 30) |
-| gd_swing | at least 2.0 ns | 2.55 ns | filt |
-| mag_ripple | at most 3 dB | 11.1 dB (missed) | filt |
-| cal_accuracy: replica Gm/C against target | at most 4 % | 1.14 % | cal (code 30) |
-| cmp_offset: sigma of 30 samples | at most 2 mV | 1.25 mV | cmp |
-| startup: reference 1 us after the ramp | at most 2 % | 0.005 % | start |
-| vref_stability: phase margin | at least 60 deg | 67.4 deg | vref |
-| envelope_delay | at most 150 ps | 232 ps (missed) | env |
-| stability: output 100 to 150 ns after a step | at most 1 % | 12.1 % (missed) | stab |
-
-1. In that CI run the top deck's power measure named a node it had not saved, which voids the
-   run for signoff. The rise and the cycle count above were read from the same run's own files:
-   the cycle count from its log, the rise by running `benches/top_post.py` on the bursts that it
-   wrote. The measure has been corrected since (checked on a small deck), and the corrected top
-   bench has not finished a run at typ in this work yet.
-2. DC supply power of the whole core at typ, code 29, with the clock stopped, from one ngspice
-   operating point. The transient figure of the corrected top bench is not in hand yet.
+RESULTS_TABLE
 
 ## Use
 
-    make typ     # the whole circuit at typ: supply ramp, reset, calibration by the SAR, bursts
-    make test    # the measurement and pole-set tests (pytest)
+    make test        # the measurement, pole-set and d_cosim tests (builds .venv first)
+    make typ         # the whole circuit at typ: supply ramp, reset, calibration by the SAR, bursts
+    make signoff     # the whole sign-off
 
-`make sim BENCH=filt CORNER=typ` runs one bench at one corner, `make signoff` the whole sign-off,
-and `make cells` fits each cell's f0 and Q at typ. RST_N must stay low for at least 2 us after the
-supply is valid, so that the bias, the DAC and the references have settled before the first
-trial (doc/datasheet.rst).
+`make sim BENCH=filt CORNER=typ` runs one bench at one corner, `make cells` fits each cell's f0
+and Q in place, and `make stepcheck` runs env and top with the time step halved. RST_N must stay
+low for at least 2 us after the supply is valid, so that the bias, the DAC and the references have
+settled before the first trial (doc/datasheet.rst).
 
 ## Sign-off
 
@@ -67,8 +57,9 @@ The project needs `signoff`, the group's sign-off command, on the PATH, with ngs
 XSPICE and the Icarus d_cosim bridge), Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
 Its configuration is `signoff/ensdelayslope.toml`, which includes the locked limits. Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list. `.ci/run` installs the Python packages into `.venv`, builds the logic, runs the
-tests and runs `signoff run` on every configuration in `signoff/`.
+pending list. `.ci/run` installs Icarus and the Python packages into `.venv`, checks ngspice's
+version and its d_cosim bridge, builds the logic, runs the tests and runs `signoff run` on every
+configuration in `signoff/`.
 
 ## Layout of the repository
 
@@ -76,8 +67,8 @@ tests and runs `signoff run` on every configuration in `signoff/`.
 |---|---|
 | design/ | one SPICE subcircuit a block, and the levels filter, cal_loop and ensdelayslope_core |
 | rtl/ | cal_sar.sv and the vector wrapper that ngspice's d_cosim loads |
-| benches/ | ngspice decks and command benches (Python) that print the signed figures |
+| benches/ | ngspice decks and command benches (Python) that print the signed figures, and block benches |
 | analysis/ | group delay from AC, and the envelope-peak delay of a burst |
-| synth/ | pole-set optimiser (poles.py), cell sizing and the typ trim of the cells |
+| synth/ | pole-set optimiser (poles.py) and the nodal sizing of the cells (size_cells.py) |
 | tests/ | pytest tests, with typed-in figures in tests/fixtures/ and own cases in tests/cases/ |
-| doc/ | design review table, design notes, datasheet and bench times |
+| doc/ | design review table, design notes, block bench records, datasheet and bench times |
