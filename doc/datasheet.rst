@@ -2,9 +2,10 @@ ensdelayslope datasheet
 =======================
 
 ensdelayslope is a Gm-C group-delay equalizer on IHP SG13G2 whose group delay rises linearly from
-0.15 to 0.6 GHz. It sets its own transconductance after every reset. The figures of this issue of
-the datasheet are first-cut schematic figures at the typical corner. The README's results table
-names the run behind each one, and ``signoff/pending`` lists every row not met yet.
+0.15 to 0.6 GHz. It sets its own transconductance after every reset. The figures here are
+schematic figures at the typical corner, each with the run that made it. The README's results
+table gives the rest, and ``signoff/pending`` lists every row not met yet. The filter of this
+revision does not reach its pole set yet (``doc/design_notes.rst``).
 
 Pins
 ----
@@ -38,7 +39,7 @@ Pins
      - active-low reset; calibration starts on its release
    * - SLOPE1, SLOPE0
      - input
-     - static slope select (00 and 11 nominal, 01 slope up 7 %, 10 slope down 7 %)
+     - static slope select (00 and 11 nominal, 01 raises the slope, 10 lowers it)
    * - CAL_DONE
      - output
      - high once the DAC code is set
@@ -48,12 +49,13 @@ Reset and calibration
 
 RST_N must stay low for at least 2 us after VDD has reached 1.14 V. In that time the
 constant-gm reference settles to 0.1 % (``start`` bench: 0.005 % error 1 us after a 100 ns ramp
-at typ) and the references settle after their decoupling capacitors charge (vref bench decks at
-typ, slow_cold and fast_hot settle within 2 us). A release before that lets the first decisions
+at typ) and the references settle after their decoupling capacitors charge. The settling of the
+revised references from a supply ramp has not been run yet. A release before that lets the first decisions
 of the search use an unsettled bias, which no later decision can undo.
 
 After the release the logic synchronises the reset (two cycles), asserts CAL_EN and tests the six
-code bits from the MSB. Each bit takes six cycles: one that resets the hold capacitors while the
-new code is applied, one that keeps them in reset while the replica's bias settles, and four of
-integration in the order P N N P. CAL_DONE rises 37 to 38 cycles after the release, within the
-40 that the specification allows. A change of SLOPE1:0 takes effect at the next reset.
+code bits from the MSB. Each bit takes five cycles: one settle cycle, in which the hold capacitors
+are reset while the new code is applied, and four of integration in the order P N N P. The
+comparator decides in the settle cycle of the next bit. CAL_DONE rises 33.8 cycles after the
+release (``top`` at typ, 33.777 cycles), within the 40 that the specification allows. A change of
+SLOPE1:0 takes effect at the next reset.

@@ -25,6 +25,25 @@ Revised cells
 - **Rail current of gm_pos.** gm_pos draws 6.4 units of rail current for each unit of k (first
   stage 2.4, load 2, trip copy 1, second stage 1), so each cell's rail carries 6.4 units for
   every unit of its Gm2 as well as one for every unit of gm_neg.
+- **Replica rail starved after the blocks were joined.** The replica's own header was drawn for
+  the provisional rail (2 um/1 um a unit) and for a one-unit gm_pos, while the joined design has
+  10 um/0.5 um header units and a gm_pos that draws 6.4 units. The rail sat at 0.45 V, the
+  replica's gm was near zero (cal at typ: err_pct 100.4, code 63). The header is now 9.4 rail
+  units (gm_pos 6.4, dump 2, local vcm 1), and cal at typ reads 1.9 % at code 21.
+- **Loop deck and whole circuit find different codes (open, DR-33).** At typ the loop deck finds
+  code 21 and the top bench code 14 (schematic, ``cal`` and ``top`` at typ). Both now run with
+  ``xtrtol=7`` and the same relative tolerance, so the difference lies in the circuit around the
+  loop (the filter's load on vbp, vtl and vcm, and the supply ramp before reset), which is not
+  found yet.
+- **Burst steps in the top bench.** Gear at the steps that error control takes moved the envelope
+  delays by hundreds of picoseconds. In a one-off run of the env tone on the provisional cells
+  (typ, code 32, a scratch deck that was not kept) the envelope delay read 23.7 ps from the AC
+  delay with gear at 0.1 ns steps, 305 ps with trap at 0.1 ns, and 449 to 453 ps with gear at
+  10 ps and trap at 20 and 10 ps. env now runs its tone under trap at 20 ps (127.85 ps at typ,
+  128.30 ps at 10 ps with ``--at step_scale=0.5``). ngspice has no step limit for part of a run, so
+  top puts breakpoints every 25 ps over the 0.6 GHz burst and every 100 ps over the 0.15 GHz
+  one with triangle pulses on a dummy node. Each breakpoint restarts the step at a tenth of the
+  gap, so the run takes about 16 minutes at typ instead of 5.
 - **Input coupling.** 2 pF into 50 kohm drooped the step response by 14 %. The coupled node is
   now biased by back-to-back PMOS pseudo-resistors (22 Gohm at ff, 85 C in an operating point of
   the pair with 50 mV across it), far over the 15 us that the step row needs, and is held at vcm
