@@ -151,7 +151,7 @@ Review of the first cut
 The first cut ran end to end at typ and missed the corners, the ripple, the step response and the
 mismatch runs. Its netlists, notes and figures were read again, the unit inverter's DC current was
 checked at the corners, and an ideal small-signal model of the committed pole set was built. The
-findings below changed the architecture. The state of each fix is given as built, open (listed in
+findings below changed the architecture. The state of each fix is given after it: built, open (listed in
 ``signoff/pending``) or not built.
 
 .. list-table::
@@ -169,6 +169,7 @@ findings below changed the architecture. The state of each fix is given as built
      - blocker
      - One DAC-biased PMOS header per cell, working as a current source into the cell's own rail
        with at least 50 pF (``design/rail.sp``). gm_neg and gm_pos have no header of their own.
+       Built; the corners are open (every row at the corners is listed).
      - Unit block bench at the five corners (``doc/unit_bench.rst``), every row at every corner.
    * - DR-17
      - The first stage's follower and diode load do not follow the inverters: gm_pos/gm_neg is
@@ -176,6 +177,7 @@ findings below changed the architecture. The state of each fix is given as built
      - blocker
      - The first stage is loaded by a diode-connected inverter of the same kind and size, with a
        triode trim device on VTL set by a loop that measures the stage's gain (``design/vtlgen.sp``).
+       Built; ratio within 1 % at the five corners (gm_pos_ac). Its mismatch (8 % sigma in five samples) is open.
      - gm_pos block bench at the five corners (``doc/gm_pos_bench.rst``), ``gd_linearity`` and
        ``mag_ripple`` at every corner.
    * - DR-18
@@ -184,6 +186,7 @@ findings below changed the architecture. The state of each fix is given as built
      - serious
      - The replica's VCM diode and ladder centre sit on the replica's own rail, which settles with
        a time constant of 8 ns or less.
+       Built with one gm_pos unit and a 2.5 pF rail (about 4 ns); the cal rows at the corners are open.
      - ``cal`` and ``cal_accuracy_mc`` at every corner.
    * - DR-19
      - The next cell's C_hp, X diode and output-sum input load each cell's output: 78 ps and
@@ -191,12 +194,14 @@ findings below changed the architecture. The state of each fix is given as built
      - serious
      - Each cell is sized by ``synth/size_cells.py`` with the next stage's input admittance in
        its nodal model.
+       Open: the nodal fit cannot reach the pole set with the revised gm_pos (doc/design_notes.rst).
      - ``mag_ripple`` and ``gd_linearity`` at every corner, the cell bench.
    * - DR-20
      - A 100 ns input coupling droops 14 % of a step between 100 and 150 ns.
      - serious
      - The coupled node is biased by a PMOS pseudo-resistor pair of tens of gigaohms (time
        constant far over 15 us) and held at vcm while CAL_EN is high.
+       Built.
      - ``stability`` at every corner.
    * - DR-21
      - The vtl loop settles in 115 to 170 ns after a code step, so trials took six cycles and the
@@ -204,6 +209,7 @@ findings below changed the architecture. The state of each fix is given as built
      - serious
      - Every bias settles to 0.1 LSB within one reset cycle, trials go back to five cycles and
        the search to 33.
+       Built: 33.8 cycles; the cal rows are open.
      - ``cal_cycles`` at every corner, ``cal_accuracy_mc``, the idac step bench.
    * - DR-22
      - The first cut's unit inverter draws 8.3 uA at ss, 0 C with 1.15 V across it, against
@@ -211,6 +217,7 @@ findings below changed the architecture. The state of each fix is given as built
      - blocker
      - Units are sized for moderate inversion, so that the rail is at most 1.04 V at slow_cold
        and the top code with 100 mV across the header.
+       Built: rail 1.015 V and 124.6 mV across the header at slow_cold, code 63 (unit).
      - Unit block bench at slow_cold, every row at slow_cold.
    * - DR-23
      - CI took 100 minutes, a calibration transient 6 minutes and top 37 to over 45 minutes a
@@ -218,12 +225,14 @@ findings below changed the architecture. The state of each fix is given as built
      - serious
      - The trial sequence moves into the logic, clkgen keeps only the SC phases, and settings
        change only where codes and figures stay the same.
+       Built in part: a calibration transient takes 140 to 167 s of CPU, top about 16 minutes at typ.
      - The CI log and ``doc/bench_times.rst``.
    * - DR-24
      - 0.5 % per-cell skew of w0 and Q gives 39 ps at the 95th percentile and 78 ps at worst.
      - serious
      - Each header and its mirror are sized for 0.3 % current sigma, the devices that set w0
        and Q at 10 um2 or more.
+       Open: a six-unit header spreads 0.84 % sigma (header_mc).
      - ``gd_linearity_mc`` and ``mag_ripple_mc``.
    * - DR-25
      - Node t of gm_pos lags 26 to 35 deg at 0.75 GHz, and the lag moves 2 to 2.5 deg with the
@@ -231,17 +240,20 @@ findings below changed the architecture. The state of each fix is given as built
      - blocker
      - Node t is budgeted first and the remaining lag is compensated by a lead of MOS gate
        capacitance.
+       Open: residual -3.5 to +2.7 deg at the corners (gm_pos_ac).
      - gm_pos block bench with the MOS and MIM corners crossed, ``mag_ripple`` at every corner.
    * - DR-26
      - A trim conductance from t to a rail carries DC current and moves the rail's current.
      - serious
      - The trim device returns to a low-impedance copy of t's rest level on the same rail.
+       Built: the trim carries 16 to 79 nA (gm_pos_ac).
      - gm_pos block bench (trim current printed).
    * - DR-27
      - VCM - Vt is 33 mV at fast_hot, where no buffer can sink the SC current.
      - blocker
      - No reference below VCM. Csc is charged between VCM + Vt and VCM, and the negative packet
        is made by swapping its plates.
+       Changed: Csc is charged between vtp and vtn, VDD/8 either side of vcm, and vtn stays at 0.17 V or more (doc/calibration_notes.rst).
      - ``vref_stability`` at every corner, ``cal`` at every corner.
    * - DR-28
      - The typ trim moved C and the damping diode but not Gm1, so |A/IN| peaked at 0.65 to 1.65
@@ -249,6 +261,7 @@ findings below changed the architecture. The state of each fix is given as built
      - blocker
      - The typ trim is gone. ``synth/size_cells.py`` fits each cell's in-place transfer in
        magnitude and phase and moves Gm1, the diodes, the MIM and the output sum together.
+       Built as a method; the cells miss their sections (DR-19).
      - The cell bench, ``mag_ripple``.
    * - DR-29
      - env ran its burst at 100 ps steps under gear, which makes every capacitor look 2.1 %
@@ -256,6 +269,7 @@ findings below changed the architecture. The state of each fix is given as built
      - serious
      - The burst runs of env and top bound their step, and each transient figure is checked by
        halving the step once.
+       Built: env moves 0.45 ps when its step is halved at typ. The top bench's halving check is not run.
      - ``envelope_delay`` and ``function`` at every corner, the step check in
        ``doc/bench_times.rst``.
    * - DR-30
@@ -264,25 +278,30 @@ findings below changed the architecture. The state of each fix is given as built
      - serious
      - The target is the Gm that the pole set needs at the corner's MIM value, and top-plate
        parasitics are kept small.
+       Built: the cal bench takes its target from a MIM of Csc's size at the corner.
      - ``cal_accuracy`` and ``cal_accuracy_mc``.
    * - DR-31
      - The replica's offset raises P and N together by about 58 mV a trial at one sigma.
      - serious
      - Larger load devices or a common-mode reset between the polarities.
+       Open: P and N reach 140 mV at typ (cal), and reached 217 mV at fast_hot before the blocks were joined.
      - ``cal_accuracy_mc`` with the P and N common mode printed.
    * - DR-32
      - Two loops in idac had no stability shown, and the vref bench loaded the buffers ideally.
      - serious
      - Every loop gets a loop-gain bench with its real load.
+       Built for vref, vtlgen and idac (vref_stability row; vtl_loop and idac_loop benches, not rows).
      - ``vref_stability`` and the loop-gain benches of the revised blocks.
    * - DR-33
      - The loop-only calibration (reltol 2e-3) found code 30 where top (reltol 1e-4) found 29.
      - serious
      - The loop-only deck keeps the devices and tolerances of the whole circuit.
+       Open: the loop deck finds code 21 at typ, the top bench 14.
      - A recorded check that both find the same code at typ and one other corner.
    * - DR-34
      - A one-unit replica spread -28 % to +82 % of target over 20 samples.
      - blocker
      - The replica is built of enough units at the cells' current density to match the cells
        within 1 % sigma.
+       Open: the replica is still one gm_pos unit.
      - ``cal_accuracy_mc``, ``gd_linearity_mc`` and ``mag_ripple_mc``.
