@@ -6,7 +6,7 @@ gm_pos against gm_neg of the same k on one rail, VTL from its loop, at the calib
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 IB vbp 0 {iunit}
-XB vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
+XB vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2  ; one rail unit of header, so a rail unit carries iunit
 
 * TRIP POINT
 * Sixteen units settle the vcm rail sixteen times faster than one, as a reference must

@@ -52,6 +52,22 @@ def stdcells():
     return path
 
 
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
+def conflicting_subcircuits(text):
+    """Names of subcircuits that TEXT defines more than once with different bodies.
+
+    signoff's cell netlist repeats a listed block's children after the block, so ngspice warns of
+    redefinitions and keeps the first copy. That is harmless only while the copies are equal.
+    """
+    bodies = {}
+    for match in SUBCIRCUIT.finditer(text):
+        body = " ".join(match.group(0).split()).lower()
+        bodies.setdefault(match.group(1).lower(), set()).add(body)
+    return sorted(name for name, found in bodies.items() if len(found) > 1)
+
+
 def run(name, body, expect=(), title=None):
     """Write NAME.sp from the signoff header, its cells and body; return printed figures.
 
@@ -61,6 +77,9 @@ def run(name, body, expect=(), title=None):
     if not COSIM.exists() and "cal_sar_cosim" in body:
         raise SimulationError(f"{COSIM} is missing; build the logic first (make rtl)")
     where = folder()
+    conflicts = conflicting_subcircuits(pathlib.Path(setting("SIGNOFF_NETLIST")).read_text())
+    if conflicts:
+        raise SimulationError(f"the cell netlist defines {', '.join(conflicts)} twice with different text")
     deck = where / f"{name}.sp"
     deck.write_text("\n".join([
         title or f"* {name}",

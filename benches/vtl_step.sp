@@ -9,7 +9,7 @@ VDD vdd 0 {vdd}
 IB vbp 0 dc {iunit}
 VSTEP st 0 pwl(0 0 100n 0 101n 1)
 GSTEP vbp 0 st 0 {0.25*iunit}
-XB vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
+XB vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2  ; one rail unit of header, so a rail unit carries iunit
 XHC vbp hc vdd 0 rail units=16
 XC vcm vcm hc 0 gm_neg k=16
 

@@ -13,6 +13,12 @@ vcm + dV and vcm - dV and drives VTL until the difference of the two outputs equ
 difference of the two inputs, a stage gain of exactly one. Every figure below is from the
 schematic.
 
+The tables below were made with the provisional unit (0.3 um devices) and rail (2 um/1 um header
+units) before the blocks were joined. After joining, ``gm_pos_ac`` at typ reads a ratio of
+-1.00 % and +1.94 deg at 0.75 GHz with the current calibrated, and ``vtl_loop`` at typ 19.6 dB of
+loop gain with a 0.1 MHz crossover. The loop's amplifier takes its bias from vbp, whose level
+moved with the joined rail's header, and it has not been re-sized yet.
+
 Ports
 -----
 
