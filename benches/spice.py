@@ -81,6 +81,15 @@ def run(name, body, expect=(), title=None):
     if conflicts:
         raise SimulationError(f"the cell netlist defines {', '.join(conflicts)} twice with different text")
     deck = where / f"{name}.sp"
+    if "cal_sar_cosim" in body:
+        # ngspice lowercases the path in sim_args, so a project under a folder with capitals
+        # loads no logic and the run hangs or never finishes its search. The image is reached
+        # through a lower-case link in the run's own folder, as signoff does for its decks.
+        link = where / f"cosim{os.getpid()}"
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(COSIM)
+        body = body.replace("$ROOT/build/rtl/cal_sar_cosim", link.name)
     deck.write_text("\n".join([
         title or f"* {name}",
         f".include {setting('SIGNOFF_HEADER')}",

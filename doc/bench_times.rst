@@ -1,53 +1,75 @@
 Bench times
 ===========
 
-The times below are wall-clock minutes of each run in one whole ``signoff run`` of the CI script
-on an 8-core machine, with eight to nine ngspice runs sharing the cores (read from the run
-folders' file times). Mismatch samples take about as long as the typical run of their bench.
+The times below are wall-clock minutes of each run in one whole ``signoff run
+signoff/ensdelayslope.toml`` in the working tree on an 8-core machine, with up to eight ngspice
+runs sharing the cores (read from the run folders' file times). That run took 37.5 minutes and
+276 CPU-minutes (user time). Both are over the 30 minutes and 200 CPU-minutes that the plan
+allows, and ``signoff/pending`` lists the miss as ``ci_time``.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - typ
-     - slowest corner
+     - Runs
+     - Minutes a run
      - What dominates
    * - top
-     - 36.8
-     - over 49 at slow_cold, which the bench's 45-minute limit stops
-     - 4.36 us of the whole circuit, clock running from reset release
-   * - filt
-     - 6.6
-     - 7.0
-     - calibration transient (1.7 us, the loop only), then AC
-   * - cal
-     - 7.7
-     - 8.4
-     - calibration transient, then four operating points and one AC point
-   * - env
-     - 11.0
-     - 11.1
-     - calibration, AC, and a 320 ns transient of the whole core
-   * - stab
-     - 9.4
-     - 9.6
-     - calibration and a 180 ns transient of the whole core
+     - 5 corners
+     - 14.5 to 15.8
+     - the whole circuit through calibration, then the two bursts with a breakpoint every 25 ps
+       (0.6 GHz) or 100 ps (0.15 GHz)
    * - slope
-     - 27
-     - 28
-     - three calibrations and three AC runs
+     - 5 corners
+     - 6.8 to 7.8
+     - three calibration transients and three AC runs
+   * - env
+     - 5 corners
+     - 4.7 to 5.3
+     - calibration, AC, and a 180 ns tone under trapezoidal steps of at most 20 ps
+   * - stab
+     - 5 corners
+     - 2.9 to 3.2
+     - calibration and a 180 ns step response of the whole core
+   * - cal
+     - 5 corners, 20 samples
+     - 2.2 to 3.0
+     - calibration transient (150 s of CPU at typ), then the measuring operating points
+   * - filt
+     - 5 corners, 10 samples
+     - 2.3 to 3.0
+     - calibration transient, then AC
    * - cmp
-     - 0.3
-     - 0.3
-     - 64 clocked decisions
+     - 30 samples
+     - 0.3 to 0.6
+     - clocked decisions on a slow input ramp
    * - start, vref
-     - 0.1
-     - 0.2
+     - 5 corners each
+     - 0.1 or less
      - one short transient or AC
 
-The whole CI run (install, build, tests and ``signoff run``) took 100 (user time 596 minutes over 8 cores, with two extra top runs sharing the machine) minutes. Each clock
-edge of the calibration loop costs about 200 time points, so the loop's 39 cycles, not the
-filter, set the length of every command bench. The ``minutes`` of each bench are set with
-margin over these times, so that a loaded machine does not turn a slow run into a missing
-figure, except for top at slow_cold: its limit of 45 minutes keeps the whole CI run within its
-time, and that run is listed in ``signoff/pending``.
+Every command bench starts with the calibration transient of the loop deck, which takes 140 to
+167 s of CPU at typ and slow_cold (``cal`` with ``--samples 0``), against the plan's 2 minutes.
+The top bench took about 5 minutes a corner before its bursts were bounded in step, and about
+16 minutes after.
+
+Step check
+----------
+
+A transient figure must move by less than 10 ps when the time step is halved once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Step
+     - Halved
+     - Run
+   * - env.err_ps at typ
+     - 127.85 ps (20 ps steps)
+     - 128.30 ps (10 ps)
+     - ``signoff sim ... env --corner typ --samples 0`` with and without ``--at step_scale=0.5``
+   * - top.rise_ns at typ
+     - -6.43 ns
+     - not run
+     - a halved top run needs about 30 minutes; ``make stepcheck`` runs both
