@@ -117,6 +117,11 @@ Filter
 Measurements and benches
 ------------------------
 
+- **No logic in a clone under a folder with capitals.** ngspice lowercases the path given in
+  d_cosim's sim_args, so in a clone under /tmp/ci.kQKU every command bench reported "Unable to
+  open input file", the co-simulator had no ports, CAL_DONE never rose and three filt runs hung
+  until their 45-minute limit. The top deck was not hit, because signoff links the image into
+  each run folder under a lower-case name. The command benches' runner now does the same.
 - **Envelope peak moved by the carrier phase.** A plain moving average over whole carrier periods
   lets the image at twice the carrier through wherever a triangular envelope slopes, which moved
   the peak by up to 20 ps with the carrier's phase. The average is now Hann-weighted over four
