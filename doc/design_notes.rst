@@ -17,8 +17,9 @@ Revised cells
   and 40 fF at its output, and its gm falls 24 % from 50 MHz to 0.75 GHz. Node A of a cell then
   carries at least 77 fF for every 0.25 mS of Gm2, so Gm2/C_A stays under 2 pi 0.52 GHz with
   no MIM at all, and ap3 and ap4 (0.72 and 0.75 GHz) are out of reach. The nodal fit of each
-  cell in place misses the ideal section by 36 to 136 % in magnitude, and the cell bench at typ
-  and code 33 finds ap1, ap2 and ap4 50 to 59 % low in f0 and ap3 at Q 33. The cells keep the
+  cell in place, with Gm2, Gm3, C_hp and the output level free, still misses the ideal section
+  by 31 to 108 % in the band, and the cell bench at typ and code 21 finds ap1 and ap2 57 % low
+  in f0 and ap3 at Q 21. The cells keep the
   first cut's multiples on the new rails until gm_pos is rebuilt: its input capacitance must
   come down about fourfold (a first stage that is a small part of the unit, or a
   pseudo-differential cell, in which a positive Gm is a crossed pair).
