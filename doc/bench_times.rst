@@ -5,7 +5,9 @@ The times below are wall-clock minutes of each run in one whole ``signoff run
 signoff/ensdelayslope.toml`` in the working tree on an 8-core machine, with up to eight ngspice
 runs sharing the cores (read from the run folders' file times). That run took 37.5 minutes and
 276 CPU-minutes (user time). Both are over the 30 minutes and 200 CPU-minutes that the plan
-allows, and ``signoff/pending`` lists the miss as ``ci_time``.
+allows. The whole ``.ci/run`` from a clean clone (empty HOME, CI=true, under a folder with
+capitals) then took 45.0 minutes and 319 CPU-minutes, exited 0 and ended with SIGNOFF OPEN, with
+the same figures. ``signoff/pending`` lists the miss as ``ci_time``.
 
 .. list-table::
    :header-rows: 1
