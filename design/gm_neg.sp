@@ -9,6 +9,4 @@
 XP out in vh vh sg13_lv_pmos w={wp} l=0.25u ng={ngp}
 XN out in vss vss sg13_lv_nmos w={wn} l=0.25u ng={ngn}
 
-* WIRE ESTIMATE
-Cout out vss 2f
 .ends

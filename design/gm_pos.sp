@@ -29,8 +29,4 @@ XC1 in m in vss sg13_lv_nmos w={wlead} l=1u ng={nlead}  ; lead set for zero phas
 XC2 out m out vss sg13_lv_nmos w={wlead} l=1u ng={nlead}
 XRM m vh vss rppd w=0.5u l=100u b=0  ; corner of m far below the band
 
-* WIRE ESTIMATE
-Ct t vss 3f
-Cm m vss 1f
-Cr r vss 1f
 .ends

@@ -24,5 +24,5 @@ Cw_r1 r1 vss 1f
 * 3 mS keeps the output node fast against the first cell's high-pass load.
 Xgm g out h vss gm_neg k=12
 Xld out out h vss gm_neg k=12
-Cw_out out vss 10f
+Cw_out out vss 14f
 .ends inbuf

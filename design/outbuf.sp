@@ -11,5 +11,5 @@ Xld out out h vss gm_neg k=12
 
 * vcm is not used by this stage. It stays a port so both buffers share one
 * symbol, and the output rests at the diode's trip point.
-Cw_out out vss 10f
+Cw_out out vss 14f
 .ends outbuf

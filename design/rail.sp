@@ -10,6 +10,4 @@ XH vh vbp vdd vdd sg13_lv_pmos w={10u*units} l=0.5u ng={ngh}
 * About 52 pF of NMOS gate at the rail voltage, so the rail is a signal ground in band.
 XD vss vh vss vss sg13_lv_nmos w=60u l=72u ng=6
 
-* WIRE ESTIMATE
-Ch vh vss 20f
 .ends

@@ -48,11 +48,11 @@ Cw_hr hr vss 10f
 
 * LOCAL VCM
 XDV vcml vcml hr vss gm_neg k=1
-Cw_vcml vcml vss 3f
+Cw_vcml vcml vss 5f
 
 * REPLICA TRANSCONDUCTOR
 Xgm gin gout hr vtl vss gm_pos k=1
-Cw_gout gout vss 5f
+Cw_gout gout vss 7f
 
 * OUTPUT STEERING
 * Every node here sits near vcm, so NMOS switches suffice.
@@ -64,7 +64,7 @@ XMod gout settle dump vss sg13_lv_nmos w=2u l=0.13u ng=1
 * In the settle cycle the output goes to a diode of its own and never to
 * vcm, so it stays near its trip point and loads no reference.
 Xdump dump dump hr vss gm_neg k=2
-Cw_dump dump vss 3f
+Cw_dump dump vss 5f
 
 * SWITCHED-CAPACITOR RESISTOR
 * Csc is charged between vtp and vtn in phi2. In phi1 of a P cycle its top

@@ -72,10 +72,10 @@ XCC d2 cz cap_cmim w=4u l=4u  ; 57 deg at slow_cold
 XRZ cz vtl vss rppd w=0.5u l=8u b=0
 
 * WIRE ESTIMATE
-Cta ta vss 2f
-Ctb tb vss 2f
-Cra ra vss 1f
-Crb rb vss 1f
+Cta ta vss 6f
+Ctb tb vss 6f
+Cra ra vss 3f
+Crb rb vss 3f
 Cd2 d2 vss 2f
 Cv vtl vss 5f
 .ends
