@@ -26,13 +26,7 @@ Vstrobe strobe 0 0
 Vselp sel_p 0 {{vddd}}
 Vseln sel_n 0 0
 Vchop chop 0 {{vddd}}
-Vd5 d5 0 {d5}
-Vd4 d4 0 {d4}
-Vd3 d3 0 {d3}
-Vd2 d2 0 {d2}
-Vd1 d1 0 {d1}
-Vd0 d0 0 {d0}
-* P and N are held at the local vcm's voltage by copies, as after a reset,
+{codes}* P and N are held at the local vcm's voltage by copies, as after a reset,
 * and the copies never load it.
 Emp xloop.p 0 xloop.xrep.vcml 0 1
 Emn xloop.n 0 xloop.xrep.vcml 0 1
@@ -80,9 +74,8 @@ echo "cref_farad = $&cref"
 
 def measure(code):
     """Replica Gm at CODE and at mid-scale, its offset, and the target, at the loop level."""
-    bits = {f"d{i}": "{vddd}" if code >> i & 1 else "0" for i in range(6)}
     loop = calibration.LOOP.format(**calibration.slope_levels("00"))
-    f = spice.run("cal_measure", loop + MEASURE.format(**bits),
+    f = spice.run("cal_measure", loop + MEASURE.format(codes=calibration.code_sources(code)),
                   expect=("i_plus", "i_minus", "v_plus", "v_minus", "i_plus_mid", "i_minus_mid", "cref_farad"))
     swing = f["v_plus"] - f["v_minus"]
     gm = (f["i_plus"] - f["i_minus"]) / swing

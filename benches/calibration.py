@@ -9,7 +9,7 @@ import spice
 T_CLOCK = 40e-9
 T_CLOCK_START = 20e-9   # the bench starts CLK here; the core needs it only from reset release
 T_RELEASE = 30e-9       # between clock edges; the supplies are on from the operating point
-CAL_CYCLES_MAX = 34.5  # the search needs 33.8 cycles from the release
+CAL_CYCLES_MAX = 40.5  # the row allows 40 cycles from the release; the search needs 33.8
 
 CORE = """\
 .include design/filter.sp
@@ -97,13 +97,13 @@ Vselp sel_p 0 0
 Vseln sel_n 0 0
 Vchop chop 0 {{vddd}}
 Vstrobe strobe 0 0
-Vd5 d5 0 {d5}
-Vd4 d4 0 {d4}
-Vd3 d3 0 {d3}
-Vd2 d2 0 {d2}
-Vd1 d1 0 {d1}
-Vd0 d0 0 {d0}
-"""
+{codes}"""
+
+
+def code_sources(code):
+    """The six DAC pins held at CODE, most significant first."""
+    return "".join(f"Vd{i} d{i} 0 {{vddd}}\n" if code >> i & 1 else f"Vd{i} d{i} 0 0\n"
+                   for i in range(5, -1, -1))
 
 
 def slope_levels(slope):
@@ -140,5 +140,4 @@ def calibrate(slope="00", name="cal_loop", details=None):
 
 def fixed(code, slope="00", analysis=""):
     """Deck body of the core held at a code, with the bench's input and analysis."""
-    bits = {f"d{i}": "{vddd}" if code >> i & 1 else "0" for i in range(6)}
-    return CORE.format(**slope_levels(slope)) + FIXED.format(**bits) + analysis
+    return CORE.format(**slope_levels(slope)) + FIXED.format(codes=code_sources(code)) + analysis

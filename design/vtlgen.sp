@@ -6,10 +6,10 @@ XH vbp vr vdd vss rail units=10.8  ; the units below, at the cells' current dens
 * TEST LEVELS
 * vcm +/- 15 mV from matched source and sink currents through a resistor pair centred
 * on vcm. Only their difference reaches vcm.
-XIS vp vbp vdd vdd sg13_lv_pmos w=0.5u l=1u  ; a quarter unit
+XIS vp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u  ; a quarter of a rail unit
 XRP vp vcm vss rppd w=0.5u l=11u b=0  ; 15 mV at typ, 12 to 30 mV over corners
 XRN vcm vn vss rppd w=0.5u l=11u b=0
-XIM vm vbp vdd vdd sg13_lv_pmos w=0.5u l=1u
+XIM vm vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u
 XMD vm vm vss vss sg13_lv_nmos w=1u l=2u  ; sink mirror, long for a small residue into vcm
 XMS vn vm vss vss sg13_lv_nmos w=1u l=2u
 
@@ -33,7 +33,7 @@ XRB rb rb vr vss gm_neg k=1
 * Tails in triode would split their current by common mode.
 XRB vbp vbpf vss rppd w=0.5u l=100u b=0
 XCB vdd vbpf vdd vdd sg13_lv_pmos w=20u l=20u ng=2  ; gate capacitance to vdd
-XBP bn vbpf vdd vdd sg13_lv_pmos w=2u l=1u  ; one unit
+XBP bn vbpf vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2  ; one rail unit
 XBN bn bn vss vss sg13_lv_nmos w=2u l=2u
 XBM tg bn vss vss sg13_lv_nmos w=2u l=2u
 XTD tg tg vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4  ; weak inversion, low saturation voltage
@@ -56,7 +56,7 @@ XM2 d2 d1 vss vss sg13_lv_nmos w=16u l=4u ng=2
 * A second pair on d1 and d2 with a PMOS mirror, so the first stage needs no offset to
 * hold vtl anywhere in its range. XO1 and XO only have to match each other. The NMOS side
 * is cascoded from cb, two diode drops, for DC gain without a slower vtl node.
-XCP cb vbpf vdd vdd sg13_lv_pmos w=2u l=1u
+XCP cb vbpf vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XCD1 cb cb cm vss sg13_lv_nmos w=4u l=1u
 XCD2 cm cm vss vss sg13_lv_nmos w=4u l=1u
 XO1 po d1 vss vss sg13_lv_nmos w=8u l=2u  ; about one unit at d1
