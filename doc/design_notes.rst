@@ -31,6 +31,19 @@ Revised cells
   10 um/0.5 um header units and a gm_pos that draws 6.4 units. The rail sat at 0.45 V, the
   replica's gm was near zero (cal at typ: err_pct 100.4, code 63). The header is now 9.4 rail
   units (gm_pos 6.4, dump 2, local vcm 1), and cal at typ reads 1.9 % at code 21.
+- **VTL loop without gain after joining.** vtlgen's amplifier bias and its test-level sources
+  were sized as one and a quarter units of the provisional 2 um/1 um header. On the joined vbp,
+  which 10 um/0.5 um header units set, they carried about a tenth of that, and the loop read
+  19.6 dB with a 0.1 MHz crossover at typ (``vtl_loop``). vtl then could not follow a code step
+  within a trial, and the replica's gain was wrong while the search ran. They are rail units
+  again: 42.4 to 46.1 dB and 2.6 to 7.0 MHz at the five corners, and ``cal`` at typ and
+  slow_cold reads 0.82 % and 5.36 % where it read 1.90 % and 12.8 % (schematic).
+- **Wire estimates inside the units.** gm_neg, gm_pos and rail each carried a fixed wire
+  capacitor, which a drawn cell's LVS would refuse as an ideal element. The units now hold
+  devices only, and each cell's node estimate takes the units' share (2 fF an output). The
+  fixed 3 fF at gm_pos's node t is dropped, because t carries about 80 fF of device
+  capacitance for each unit of k. ``gm_pos_ac`` at typ moved from +1.94 to +2.53 deg at
+  0.75 GHz with it.
 - **Loop deck and whole circuit find different codes (open, DR-33).** At typ the loop deck finds
   code 21 and the top bench code 14 (schematic, ``cal`` and ``top`` at typ). Both now run with
   ``xtrtol=7`` and the same relative tolerance, so the difference lies in the circuit around the

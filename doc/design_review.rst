@@ -290,8 +290,11 @@ findings below changed the architecture. The state of each fix is given after it
      - Two loops in idac had no stability shown, and the vref bench loaded the buffers ideally.
      - serious
      - Every loop gets a loop-gain bench with its real load.
-       Built for vref, vtlgen and idac (vref_stability row; vtl_loop and idac_loop benches, not rows).
-     - ``vref_stability`` and the loop-gain benches of the revised blocks.
+       Built for vref, vtlgen and idac. After joining, vtlgen's amplifier bias was a tenth of
+       its design current (19.6 dB, 0.1 MHz); sized as rail units it reads 42.4 to 46.1 dB and
+       77.8 to 89.0 deg at the five corners (vtl_loop), and idac's loop 66.0 to 67.6 deg.
+     - ``vref_stability``, and the project's rows ``vtl_loop_pm`` and ``idac_loop_pm`` at every
+       corner.
    * - DR-33
      - The loop-only calibration (reltol 2e-3) found code 30 where top (reltol 1e-4) found 29.
      - serious

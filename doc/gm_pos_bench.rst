@@ -14,10 +14,27 @@ difference of the two inputs, a stage gain of exactly one. Every figure below is
 schematic.
 
 The tables below were made with the provisional unit (0.3 um devices) and rail (2 um/1 um header
-units) before the blocks were joined. After joining, ``gm_pos_ac`` at typ reads a ratio of
--1.00 % and +1.94 deg at 0.75 GHz with the current calibrated, and ``vtl_loop`` at typ 19.6 dB of
-loop gain with a 0.1 MHz crossover. The loop's amplifier takes its bias from vbp, whose level
-moved with the joined rail's header, and it has not been re-sized yet.
+units) before the blocks were joined, except the VTL loop table after joining. After joining,
+the loop's amplifier bias and the test-level sources were still drawn as 2 um/1 um devices on
+vbp, which the 10 um/0.5 um header units now set, so they carried about a tenth of their
+current and ``vtl_loop`` at typ read 19.6 dB with a 0.1 MHz crossover. They are rail units
+again. ``gm_pos_ac`` at typ (k = 4, calibrated current, schematic) now reads a ratio of
+-0.33 % and +2.27 deg at 0.75 GHz, with the input capacitance 5.16 times gm_neg's.
+
+VTL loop after joining, ``vtl_loop``, schematic:
+
+==========  ==========  =========  ===========  =======
+corner      unit (uA)   pm (deg)   ugf (MHz)    DC (dB)
+==========  ==========  =========  ===========  =======
+typ         7.86        85.1       4.54         45.7
+slow_cold   9.18        77.8       7.03         43.4
+slow_hot    11.44       81.9       5.87         42.4
+fast_cold   5.87        85.3       3.44         46.1
+fast_hot    7.56        89.0       2.61         42.9
+==========  ==========  =========  ===========  =======
+
+The rows vtl_loop_pm and idac_loop_pm of the project's configuration hold both bias loops to
+60 deg at every corner. ``idac_loop`` reads 66.0 to 67.6 deg, worst at code 0.
 
 Ports
 -----
