@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/ensdelayslope.toml
 
-.PHONY: all rtl venv cosim-check test poles typ signoff sim cells stepcheck clean
+.PHONY: all rtl venv cosim-check test poles typ signoff sim cells stepcheck layout layout-png clean
 
 all: rtl
 
@@ -64,7 +64,19 @@ stepcheck: rtl venv
 	$(RUN) $(SIGNOFF) sim $(CONFIG) env top --corner $(CORNER) --samples 0 --out build/signoff/stepcheck.full
 	$(RUN) $(SIGNOFF) sim $(CONFIG) env top --corner $(CORNER) --samples 0 --at step_scale=0.5 --out build/signoff/stepcheck.half
 
-signoff: rtl venv
+# LAYOUT
+# ap4 from its klayout.db script, with the kit's PCells
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/gds/ap4.gds
+
+build/gds/ap4.gds: layout/ap4.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) AP4_GDS=$@ klayout -zz -r layout/ap4.py
+
+layout-png: build/gds/ap4.gds
+	$(PYTHON_EXE) layout/ap4_png.py build/gds/ap4.gds doc/ap4_layout.png
+
+signoff: rtl venv layout
 	$(RUN) $(SIGNOFF) run $(CONFIG)
 
 clean:

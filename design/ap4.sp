@@ -8,7 +8,6 @@ Xrail vbp h vdd vss rail units=98.72
 * C_hp = C/2. X's diode sets the corner at G_B/C, counting Gm1's gate load at X.
 XChp in x cap_cmim w=12.84u l=12.84u
 Xgx x x h vss gm_neg k=1.3
-Cw_x x vss 7f
 
 * RESONATOR
 * C = 0.5 pF at A and B, less the device capacitance counted at each node.
@@ -19,13 +18,10 @@ Xgm2 a b h vtl vss gm_pos k=8.72
 XCb b vss cap_cmim w=19.489u l=19.489u
 Xgqb b b h vss gm_neg k=1.79
 Xgm3 b a h vss gm_neg k=8.7
-Cw_a a vss 11f
-Cw_b b vss 9f
 
 * OUTPUT SUM
 * out = -(in + 2a) into a diode that makes up the output conductance G_L.
 Xgl0 in out h vss gm_neg k=6
 Xgl1 a out h vss gm_neg k=12
 Xgld out out h vss gm_neg k=5.2
-Cw_out out vss 11f
 .ends ap4

@@ -1,0 +1,416 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# SIZES
+# Total width, length and fingers of every device as design/*.sp gives them at ap4's k values.
+DEVICES = {
+    "header": ("pmos", 987.2, 0.5, 197),  # rail XH, units=98.72
+    "decap": ("nmos", 60.0, 72.0, 6),  # rail XD
+    "gx_p": ("pmos", 7.8, 0.25, 3), "gx_n": ("nmos", 1.95, 0.25, 1),
+    "gm1_p": ("pmos", 32.23, 0.25, 11), "gm1_n": ("nmos", 8.05, 0.25, 5),
+    "gqa_p": ("pmos", 15.25, 0.25, 5), "gqa_n": ("nmos", 3.81, 0.25, 3),
+    "gqb_p": ("pmos", 10.76, 0.25, 4), "gqb_n": ("nmos", 2.68, 0.25, 2),
+    "gm3_p": ("pmos", 52.19, 0.25, 17), "gm3_n": ("nmos", 13.05, 0.25, 9),
+    "gl0_p": ("pmos", 36.0, 0.25, 12), "gl0_n": ("nmos", 9.0, 0.25, 6),
+    "gl1_p": ("pmos", 72.0, 0.25, 24), "gl1_n": ("nmos", 18.0, 0.25, 12),
+    "gld_p": ("pmos", 31.2, 0.25, 10), "gld_n": ("nmos", 7.8, 0.25, 5),
+    "s1_p": ("pmos", 125.58, 0.25, 42), "s1_n": ("nmos", 31.29, 0.25, 21),
+    "ld_p": ("pmos", 104.65, 0.25, 35), "ld_n": ("nmos", 26.18, 0.25, 17),
+    "r_p": ("pmos", 52.36, 0.25, 17), "r_n": ("nmos", 13.05, 0.25, 9),
+    "s2_p": ("pmos", 52.36, 0.25, 17), "s2_n": ("nmos", 13.05, 0.25, 9),
+    "trim": ("nmos", 47.09, 0.5, 17),
+    "lead1": ("nmos", 45.36, 1.0, 9), "lead2": ("nmos", 45.36, 1.0, 9),
+    "rm": ("rppd", 0.5, 100.0, 1),
+}
+# Gate, source and drain nets. In gm_pos, t, r and m are its own nodes.
+NETS = {
+    "header": ("vbp", "vdd", "h"), "decap": ("h", "vss", "vss"),
+    "gx_p": ("x", "h", "x"), "gx_n": ("x", "vss", "x"),
+    "gm1_p": ("x", "h", "a"), "gm1_n": ("x", "vss", "a"),
+    "gqa_p": ("a", "h", "a"), "gqa_n": ("a", "vss", "a"),
+    "gqb_p": ("b", "h", "b"), "gqb_n": ("b", "vss", "b"),
+    "gm3_p": ("b", "h", "a"), "gm3_n": ("b", "vss", "a"),
+    "gl0_p": ("in", "h", "out"), "gl0_n": ("in", "vss", "out"),
+    "gl1_p": ("a", "h", "out"), "gl1_n": ("a", "vss", "out"),
+    "gld_p": ("out", "h", "out"), "gld_n": ("out", "vss", "out"),
+    "s1_p": ("a", "h", "t"), "s1_n": ("a", "vss", "t"),
+    "ld_p": ("t", "h", "t"), "ld_n": ("t", "vss", "t"),
+    "r_p": ("r", "h", "r"), "r_n": ("r", "vss", "r"),
+    "s2_p": ("t", "h", "b"), "s2_n": ("t", "vss", "b"),
+    "trim": ("vtl", "r", "t"),
+    "lead1": ("m", "a", "a"), "lead2": ("m", "b", "b"),
+    "rm": (None, "m", "h"),
+}
+# MIM unit arrays: units of one size, whose total area is within 0.2 % of the schematic's MIM.
+MIM = {"ca": (4.73, 7), "cb": (4.73, 17), "chp": (4.855, 7)}
+
+# ROW ORDER
+# Pieces are (device, fingers). Gm2's output stage (s2) and Gm3 sit in ABBA order, and each damping
+# diode sits inside the transconductor whose ratio to it sets the zero or the corner.
+P_ROW = [("gl0_p", 12), ("gl1_p", 24), ("gld_p", 10),
+         ("gqb_p", 2), ("gx_p", 3), ("gqb_p", 2),
+         ("gm1_p", 6), ("gqa_p", 5), ("gm1_p", 5),
+         ("s2_p", 9), ("gm3_p", 9), ("gm3_p", 8), ("s2_p", 8),
+         ("s1_p", 42), ("ld_p", 35), ("r_p", 17)]
+N_ROW = [("gl0_n", 6), ("gl1_n", 12), ("gld_n", 5),
+         ("gqb_n", 1), ("gx_n", 1), ("gqb_n", 1),
+         ("gm1_n", 3), ("gqa_n", 3), ("gm1_n", 2),
+         ("s2_n", 5), ("gm3_n", 5), ("gm3_n", 4), ("s2_n", 4),
+         ("s1_n", 21), ("ld_n", 17), ("r_n", 9), ("trim", 17), ("lead1", 9), ("lead2", 9)]
+HEADER_ROW = [("header", 99), ("header", 98)]
+DECAP_ROWS = [[("decap", 2)], [("decap", 2)], [("decap", 2)]]
+
+# LAYERS
+L = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+     "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = ["via1", "via2", "via3", "via4"]
+
+SLOT = 0.5  # pitch of the vertical Metal3 drops; the rows below and above a channel take alternate slots
+TRACK = 0.6  # pitch of the Metal4 tracks in a channel
+SPINE = 1.0  # pitch of the Metal5 spines
+GAP = 0.8  # between pieces in a row
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("ap4")
+layers = {name: layout.layer(*spec) for name, spec in L.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layers[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y, port=True):
+    number, _ = L[layer]
+    purpose = 2 if port else 25
+    index = layout.layer(number, purpose)
+    if port:
+        top.shapes(index).insert(db.DBox(snap(x - 0.1), snap(y - 0.1), snap(x + 0.1), snap(y + 0.1)))
+    top.shapes(index).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+def stack(x, y, low, high):
+    for index in range(METALS.index(low), METALS.index(high)):
+        square(METALS[index], x, y, 0.4)
+        square(VIAS[index], x, y, 0.19)
+        square(METALS[index + 1], x, y, 0.4)
+
+
+def pcell(name, params, x, y, rotation=0):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, db.DVector(snap(x), snap(y)))))
+    return cell
+
+
+def shapes_of(cell, layer):
+    found = {}
+    for shape in cell.each_shape(layers[layer]):
+        found[(shape.dbbox().left, shape.dbbox().bottom)] = shape.dbbox()
+    return sorted(found.values(), key=lambda b: b.left)
+
+
+# CHANNELS AND DROPS
+class Channel:
+    def __init__(self, name, nets, y0):
+        self.name = name
+        self.tracks = {net: snap(y0 + 0.3 + TRACK * i) for i, net in enumerate(nets)}
+        self.top = y0 + 0.3 + TRACK * len(nets)
+        self.bottom = y0
+        self.used = set()
+        self.spans = {}
+
+    def drop(self, net, x_low, x_high, y_from, parity=0):
+        first = math.ceil((x_low + 0.2) / SLOT)
+        last = math.floor((x_high - 0.2) / SLOT)
+        for slot in range(first, last + 1):
+            if slot not in self.used and slot % 2 == parity:
+                self.used.add(slot)
+                x = slot * SLOT
+                y = self.tracks[net]
+                y_from = snap(y_from)
+                square("via2", x, y_from, 0.19)
+                box("m3", x - 0.145, min(y, y_from) - 0.145, x + 0.145, max(y, y_from) + 0.145)
+                square("via3", x, y, 0.19)
+                low, high = self.spans.get(net, (x, x))
+                self.spans[net] = (min(low, x), max(high, x))
+                return x
+        raise RuntimeError(f"no free slot on {net} in channel {self.name} between {x_low} and {x_high}")
+
+
+# TRANSISTOR PIECES
+def piece(device, fingers, x, y, channel, drops=1, parity=0):
+    kind, width, length, total = DEVICES[device]
+    finger = round(width / total / 0.01) * 0.01
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{finger * fingers:.3f}u", "l": f"{length}u", "ng": fingers})
+    gate, source, drain = NETS[device]
+    strips = shapes_of(cell, "m1")
+    gates = shapes_of(cell, "gatpoly")
+    bar_left = gates[0].left - 0.1
+    bar_right = gates[-1].right + 0.1
+    left_end = min(0.0, bar_left) - 0.1
+    right_end = max(max(s.right for s in strips), bar_right) + 0.1
+    if right_end - left_end < 6 * SLOT * drops + 0.4:
+        grow = (6 * SLOT * drops + 0.4 - (right_end - left_end)) / 2
+        left_end -= grow
+        right_end += grow
+    x = snap(x - left_end)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, snap(y)))))
+
+    # gate bar
+    box("gatpoly", x + bar_left, y + finger + 0.10, x + bar_right, y + finger + 0.56)
+    for g in gates:
+        count = max(1, int((g.width() - 0.16) / 0.5) + 1)
+        for i in range(count):
+            cx = (g.left + g.right) / 2 + (i - (count - 1) / 2) * 0.5
+            box("cont", x + cx - 0.08, y + finger + 0.30, x + cx + 0.08, y + finger + 0.46)
+    box("m1", x + bar_left, y + finger + 0.25, x + bar_right, y + finger + 0.51)
+
+    # straps
+    levels = {"g": snap(finger + 0.38), "s": snap(0.25 * finger), "d": snap(0.75 * finger)}
+    for level in levels.values():
+        box("m2", x + left_end, y + level - 0.145, x + right_end, y + level + 0.145)
+    for g in gates:
+        square("via1", x + (g.left + g.right) / 2, y + levels["g"], 0.19)
+    for i, strip in enumerate(strips):
+        cx = (strip.left + strip.right) / 2
+        level = levels["s"] if i % 2 == 0 else levels["d"]
+        box("m1", x + cx - 0.105, y + level - 0.145, x + cx + 0.105, y + level + 0.145)
+        square("via1", x + cx, y + level, 0.19)
+
+    # drops
+    span = (right_end - left_end) / drops
+    for k in range(drops):
+        for key, net in (("g", gate), ("s", source), ("d", drain)):
+            channel.drop(net, x + left_end + k * span, x + left_end + (k + 1) * span, y + levels[key], parity)
+    return x + right_end + GAP, finger
+
+
+def row(pieces, x0, y, channel, drops=1, parity=0):
+    x = x0
+    height = 0.0
+    for device, fingers in pieces:
+        x, finger = piece(device, fingers, x, y, channel, drops, parity)
+        height = max(height, finger)
+    return x - GAP, height
+
+
+def tap(kind, x1, x2, y):
+    pcell(kind, {"w": "1u", "l": f"{snap(x2 - x1):.3f}u"}, x2, y, rotation=1)
+    return y + 0.5
+
+
+# FLOORPLAN
+# From the bottom: decoupling rows, channel 0, lead resistor, NMOS row, channel 1, PMOS row,
+# channel 2 and the header. Metal3 drops reach the Metal4 tracks of a row's own channel, and
+# Metal5 spines on the right join a net's tracks, taps and MIM feeds.
+X0 = 1.0
+spine_points = {}
+
+
+def reach(net, y):
+    spine_points.setdefault(net, []).append(y)
+
+
+taps = []
+y = 0.0
+decap_ys = []
+for pieces in DECAP_ROWS:
+    taps.append(("ptap1", "vss", y))
+    y += 2.0
+    decap_ys.append(y)
+    kind, width, length, total = DEVICES["decap"]
+    y += width / total + 0.56 + 1.0
+taps.append(("ptap1", "vss", y))
+y += 2.0
+ch0 = Channel("0", ["vss", "h", "m"], y)
+for pieces, row_y in zip(DECAP_ROWS, decap_ys):
+    decap_right, _ = row(pieces, X0, row_y, ch0)
+
+# lead resistor
+kind, width, length, total = DEVICES["rm"]
+resistor_y = ch0.top + 1.2
+resistor_x = X0 + 2.0 + length + 0.43
+pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": "0"}, resistor_x, resistor_y, rotation=1)
+for net, head_x in ((NETS["rm"][1], resistor_x - length - 0.28), (NETS["rm"][2], resistor_x + 0.28)):
+    head_y = resistor_y + 0.25
+    square("via1", head_x, head_y, 0.19)
+    x = ch0.drop(net, head_x - 6.0, head_x + 6.0, head_y)
+    box("m2", min(x, head_x) - 0.2, head_y - 0.2, max(x, head_x) + 0.2, head_y + 0.2)
+y = resistor_y + 0.7 + 1.0
+taps.append(("ptap1", "vss", y))
+n_y = y + 2.0
+ch1_y = n_y + max(DEVICES[d][1] / DEVICES[d][3] for d, _ in N_ROW) + 0.56 + 1.0
+ch1 = Channel("1", ["vss", "h", "in", "x", "a", "b", "out", "t", "r", "m", "vtl"], ch1_y)
+n_right, _ = row(N_ROW, X0, n_y, ch1)
+p_y = ch1.top + 1.2
+p_right, p_height = row(P_ROW, X0, p_y, ch1, parity=1)
+ntap_y = p_y + p_height + 0.56 + 1.0
+taps.append(("ntap1", "h", ntap_y))
+box("nwell", X0 - 0.6, p_y - 0.6, p_right + 0.6, ntap_y + 1.4)
+ch2 = Channel("2", ["h", "vbp", "vdd"], ntap_y + 3.0)
+header_y = ch2.top + 1.2
+header_right, header_height = row(HEADER_ROW, X0, header_y, ch2, drops=8)
+vdd_tap_y = header_y + header_height + 0.56 + 1.0
+taps.append(("ntap1", "vdd", vdd_tap_y))
+box("nwell", X0 - 0.6, header_y - 0.6, header_right + 0.6, vdd_tap_y + 1.4)
+right = max(decap_right, n_right, p_right, header_right, resistor_x + 1.0)
+
+# spines
+SPINES = ["vss", "h", "vdd", "vbp", "vtl", "in", "out", "x", "a", "b", "m"]
+spine_x = {net: snap(right + 3.0 + SPINE * i) for i, net in enumerate(SPINES)}
+
+# taps
+for kind, net, tap_y in taps:
+    tap(kind, X0, right, tap_y)
+    box("m1", right - 0.5, tap_y + 0.3, spine_x[net] + 0.2, tap_y + 0.7)
+    stack(spine_x[net], tap_y + 0.5, "m1", "m5")
+    reach(net, tap_y + 0.5)
+
+# tracks
+for channel in (ch0, ch1, ch2):
+    for net, (low, high) in channel.spans.items():
+        track_y = channel.tracks[net]
+        if net in spine_x:
+            high = spine_x[net]
+            square("via4", high, track_y, 0.19)
+            reach(net, track_y)
+        box("m4", low - 0.15, track_y - 0.15, high + 0.15, track_y + 0.15)
+
+# MIM ARRAYS
+# Every unit has a ring of dummies around its array. Dummy plates are both tied to vss.
+PITCH = 7.0
+AB_COLUMNS = "BABBABBAB"
+AB_DUMMIES = {(1, 2), (7, 2), (8, 0)}
+AB_ROWS = 3
+mim_x = snap(spine_x[SPINES[-1]] + 9.0)
+
+
+def unit(size, cx, cy):
+    pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, cx - size / 2, cy - size / 2)
+
+
+def ring(size, columns, rows, cx, cy):
+    sites = [(i, j) for i in range(-1, columns + 1) for j in range(-1, rows + 1)
+             if i in (-1, columns) or j in (-1, rows)]
+    for i, j in sites:
+        unit(size, cx(i), cy(j))
+    for i in range(-1, columns):
+        for j in (-1, rows):
+            box("tm1", cx(i), cy(j) - 1.0, cx(i + 1), cy(j) + 1.0)
+    for j in range(-1, rows):
+        for i in (-1, columns):
+            box("tm1", cx(i) - 1.0, cy(j), cx(i) + 1.0, cy(j + 1))
+    tab_x = cx(-1) - size / 2 - 1.8
+    box("tm1", tab_x - 1.2, cy(0) - 1.0, cx(-1), cy(0) + 1.0)
+    square("topvia1", tab_x, cy(0), 0.42)
+    return cx(-1) - size / 2 - 3.6
+
+
+def tm1_feed(net, feed_y, x_end):
+    square("topvia1", spine_x[net], feed_y, 0.42)
+    square("m5", spine_x[net], feed_y, 0.62)
+    box("tm1", spine_x[net] - 1.0, feed_y - 1.0, x_end + 1.0, feed_y + 1.0)
+    reach(net, feed_y)
+
+
+def m4_feed(net, feed_y, x_end):
+    for channel in (ch0, ch1, ch2):
+        assert not channel.bottom - 0.5 < feed_y < channel.top + 0.5, f"feed {net} crosses channel {channel.name}"
+    square("via4", spine_x[net], feed_y, 0.19)
+    box("m4", spine_x[net] - 0.15, feed_y - 0.15, x_end + 0.15, feed_y + 0.15)
+    square("via4", x_end, feed_y, 0.19)
+    reach(net, feed_y)
+
+
+def down_stub(x, y_from, y_to):
+    square("topvia2", x, y_from, 0.9)
+    box("tm2", x - 1.0, min(y_from, y_to) - 1.0, x + 1.0, max(y_from, y_to) + 1.0)
+    square("topvia2", x, y_to, 0.9)
+
+
+# input high-pass: top plates on in, bottom plates on x
+size, count = MIM["chp"]
+hp_cx = lambda i: mim_x + PITCH * (i + 1)
+hp_cy = lambda j: 9.0 + PITCH * (j + 1)
+for i in range(count):
+    unit(size, hp_cx(i), hp_cy(0))
+box("tm1", hp_cx(0), hp_cy(0) - 1.0, hp_cx(count - 1), hp_cy(0) + 1.0)
+inner = (hp_cx(0) - size / 2 - 0.6, hp_cy(0) - size / 2 - 0.6, hp_cx(count - 1) + size / 2 + 0.6, hp_cy(0) + size / 2 + 0.6)
+box("m5", *inner)
+outer_left = ring(size, count, 1, hp_cx, hp_cy)
+outer = db.DBox(snap(outer_left), hp_cy(-1) - size / 2 - 0.6, hp_cx(count) + size / 2 + 0.6, hp_cy(1) + size / 2 + 0.6)
+hole = db.DBox(inner[0] - 0.7, inner[1] - 0.7, inner[2] + 0.7, inner[3] + 0.7)
+snapped = lambda b: db.Box(*[round(v / layout.dbu / 5) * 5 for v in (b.left, b.bottom, b.right, b.top)])
+sheet = db.Region(snapped(outer)) - db.Region(snapped(hole))
+top.shapes(layers["m5"]).insert(sheet)
+in_y = hp_cy(-1) - PITCH
+down_stub(hp_cx(count // 2), hp_cy(0), in_y)
+tm1_feed("in", in_y, hp_cx(count // 2))
+m4_feed("x", hp_cy(0), inner[0] + 0.3)
+m4_feed("vss", hp_cy(-1), outer_left + 1.0)
+
+# resonator capacitors: one vss sheet under C_A, C_B and their dummies
+size, _ = MIM["ca"]
+ab_cx = lambda i: mim_x + PITCH * (i + 1)
+ab_cy = lambda j: hp_cy(1) + 2 * PITCH + PITCH * (j + 1)
+columns = {"A": [], "B": []}
+for i, name in enumerate(AB_COLUMNS):
+    rows = [j for j in range(AB_ROWS) if (i, j) not in AB_DUMMIES]
+    for j in range(AB_ROWS):
+        unit(size, ab_cx(i), ab_cy(j))
+    box("tm1", ab_cx(i) - 1.0, ab_cy(rows[0]), ab_cx(i) + 1.0, ab_cy(rows[-1]))
+    columns[name].append((i, rows))
+for i, j in AB_DUMMIES:
+    edge = -1 if j == 0 else AB_ROWS
+    box("tm1", ab_cx(i) - 1.0, ab_cy(min(j, edge)), ab_cx(i) + 1.0, ab_cy(max(j, edge)))
+left = ring(size, len(AB_COLUMNS), AB_ROWS, ab_cx, ab_cy)
+box("m5", left, ab_cy(-1) - size / 2 - 0.6, ab_cx(len(AB_COLUMNS)) + size / 2 + 0.6, ab_cy(AB_ROWS) + size / 2 + 0.6)
+a_y = ab_cy(-1) - PITCH
+b_y = ab_cy(AB_ROWS) + PITCH
+for i, rows in columns["A"]:
+    down_stub(ab_cx(i), ab_cy(rows[0]), a_y)
+for i, rows in columns["B"]:
+    down_stub(ab_cx(i), ab_cy(rows[-1]), b_y)
+a_cols = [i for i, _ in columns["A"]]
+b_cols = [i for i, _ in columns["B"]]
+box("tm2", ab_cx(0) - 1.0, a_y - 1.0, ab_cx(max(a_cols)) + 1.0, a_y + 1.0)
+box("tm2", ab_cx(0) - 1.0, b_y - 1.0, ab_cx(max(b_cols)) + 1.0, b_y + 1.0)
+square("topvia2", ab_cx(0), a_y, 0.9)
+square("topvia2", ab_cx(0), b_y, 0.9)
+tm1_feed("a", a_y, ab_cx(0))
+tm1_feed("b", b_y, ab_cx(0))
+for candidate in [ab_cy(j) + d for j in range(AB_ROWS) for d in (0.0, 3.5)]:
+    try:
+        m4_feed("vss", candidate, left + 1.0)
+        break
+    except AssertionError:
+        continue
+
+# SPINES AND PORTS
+for net, points in spine_points.items():
+    x = spine_x[net]
+    box("m5", x - 0.2, min(points) - 0.35, x + 0.2, max(points) + 0.35)
+for net in ("in", "out", "vbp", "vtl", "vdd", "vss"):
+    label("m5", net, spine_x[net], max(spine_points[net]))
+for net in ("a", "b", "x", "h"):
+    label("m5", net, spine_x[net], max(spine_points[net]), port=False)
+
+out = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("AP4_GDS", "build/gds/ap4.gds")
+os.makedirs(os.path.dirname(out), exist_ok=True)
+layout.write(out)
