@@ -49,17 +49,17 @@ MIM = {"ca": (4.73, 7), "cb": (4.73, 17), "chp": (4.855, 7)}
 
 # ROW ORDER
 # Pieces are (device, fingers). Gm2's output stage (s2) and Gm3 sit in ABBA order, and each damping
-# diode sits inside the transconductor whose ratio to it sets the zero or the corner.
-P_ROW = [("gl0_p", 12), ("gl1_p", 24), ("gld_p", 10),
-         ("gqb_p", 2), ("gx_p", 3), ("gqb_p", 2),
-         ("gm1_p", 6), ("gqa_p", 5), ("gm1_p", 5),
+# diode sits inside the transconductor whose ratio to it sets the zero or the corner. Devices on a
+# and b sit nearest the spines, so that their tracks stay short.
+P_ROW = [("gl0_p", 12), ("gld_p", 10), ("r_p", 17), ("ld_p", 35), ("s1_p", 42), ("gl1_p", 24),
          ("s2_p", 9), ("gm3_p", 9), ("gm3_p", 8), ("s2_p", 8),
-         ("s1_p", 42), ("ld_p", 35), ("r_p", 17)]
-N_ROW = [("gl0_n", 6), ("gl1_n", 12), ("gld_n", 5),
-         ("gqb_n", 1), ("gx_n", 1), ("gqb_n", 1),
-         ("gm1_n", 3), ("gqa_n", 3), ("gm1_n", 2),
+         ("gm1_p", 6), ("gqa_p", 5), ("gm1_p", 5),
+         ("gqb_p", 2), ("gx_p", 3), ("gqb_p", 2)]
+N_ROW = [("gl0_n", 6), ("gld_n", 5), ("r_n", 9), ("trim", 17), ("ld_n", 17), ("s1_n", 21), ("gl1_n", 12),
          ("s2_n", 5), ("gm3_n", 5), ("gm3_n", 4), ("s2_n", 4),
-         ("s1_n", 21), ("ld_n", 17), ("r_n", 9), ("trim", 17), ("lead1", 9), ("lead2", 9)]
+         ("gm1_n", 3), ("gqa_n", 3), ("gm1_n", 2),
+         ("gqb_n", 1), ("gx_n", 1), ("gqb_n", 1),
+         ("lead1", 9), ("lead2", 9)]
 HEADER_ROW = [("header", 99), ("header", 98)]
 DECAP_ROWS = [[("decap", 2)], [("decap", 2)], [("decap", 2)]]
 
@@ -72,7 +72,7 @@ METALS = ["m1", "m2", "m3", "m4", "m5"]
 VIAS = ["via1", "via2", "via3", "via4"]
 
 SLOT = 0.5  # pitch of the vertical Metal3 drops; the rows below and above a channel take alternate slots
-TRACK = 0.6  # pitch of the Metal4 tracks in a channel
+TRACK = 1.2  # pitch of the Metal4 tracks in a channel, wide to keep coupling down
 SPINE = 1.0  # pitch of the Metal5 spines
 GAP = 0.8  # between pieces in a row
 
@@ -256,7 +256,8 @@ y = resistor_y + 0.7 + 1.0
 taps.append(("ptap1", "vss", y))
 n_y = y + 2.0
 ch1_y = n_y + max(DEVICES[d][1] / DEVICES[d][3] for d, _ in N_ROW) + 0.56 + 1.0
-ch1 = Channel("1", ["vss", "h", "in", "x", "a", "b", "out", "t", "r", "m", "vtl"], ch1_y)
+# a, b and t each lie between quiet tracks
+ch1 = Channel("1", ["t", "vss", "a", "h", "b", "vtl", "x", "m", "out", "r", "in"], ch1_y)
 n_right, _ = row(N_ROW, X0, n_y, ch1)
 p_y = ch1.top + 1.2
 p_right, p_height = row(P_ROW, X0, p_y, ch1, parity=1)
