@@ -1,3 +1,4 @@
+import collections
 import math
 import os
 import sys
@@ -44,24 +45,25 @@ NETS = {
     "lead1": ("m", "a", "a"), "lead2": ("m", "b", "b"),
     "rm": (None, "m", "h"),
 }
-# MIM unit arrays: units of one size, whose total area is within 0.2 % of the schematic's MIM.
-MIM = {"ca": (4.73, 7), "cb": (4.73, 17), "chp": (4.855, 7)}
+# MIM unit arrays: the schematic's w and l, and the number of units that replace it. C_A and C_B share
+# one unit, so their ratio is a count ratio.
+MIM = {"ca": (12.51, 12.51, 7), "cb": (19.489, 19.489, 17), "chp": (12.84, 12.84, 7)}
 
 # ROW ORDER
-# Pieces are (device, fingers). Gm2's output stage (s2) and Gm3 sit in ABBA order, and each damping
-# diode sits inside the transconductor whose ratio to it sets the zero or the corner. Devices on a
-# and b sit nearest the spines, so that their tracks stay short.
-P_ROW = [("gl0_p", 12), ("gld_p", 10), ("r_p", 17), ("ld_p", 35), ("s1_p", 42), ("gl1_p", 24),
-         ("s2_p", 9), ("gm3_p", 9), ("gm3_p", 8), ("s2_p", 8),
-         ("gm1_p", 6), ("gqa_p", 5), ("gm1_p", 5),
-         ("gqb_p", 2), ("gx_p", 3), ("gqb_p", 2)]
-N_ROW = [("gl0_n", 6), ("gld_n", 5), ("r_n", 9), ("trim", 17), ("ld_n", 17), ("s1_n", 21), ("gl1_n", 12),
-         ("s2_n", 5), ("gm3_n", 5), ("gm3_n", 4), ("s2_n", 4),
-         ("gm1_n", 3), ("gqa_n", 3), ("gm1_n", 2),
-         ("gqb_n", 1), ("gx_n", 1), ("gqb_n", 1),
-         ("lead1", 9), ("lead2", 9)]
-HEADER_ROW = [("header", 99), ("header", 98)]
-DECAP_ROWS = [[("decap", 2)], [("decap", 2)], [("decap", 2)]]
+# A device named n times in the rows is split into n pieces of near equal fingers. Gm2's output
+# stage (s2) and Gm3 sit in ABBA order, and each damping diode sits inside the transconductor whose
+# ratio to it sets the zero or the corner. Devices on a and b sit nearest the spines, so that their
+# tracks stay short.
+P_ROW = ["gl0_p", "gld_p", "r_p", "ld_p", "s1_p", "gl1_p", "s2_p", "gm3_p", "gm3_p", "s2_p",
+         "gm1_p", "gqa_p", "gm1_p", "gqb_p", "gx_p", "gqb_p"]
+N_ROW = ["gl0_n", "gld_n", "r_n", "trim", "ld_n", "s1_n", "gl1_n", "s2_n", "gm3_n", "gm3_n", "s2_n",
+         "gm1_n", "gqa_n", "gm1_n", "gqb_n", "gx_n", "gqb_n", "lead1", "lead2"]
+HEADER_ROW = ["header", "header"]
+DECAP_ROWS = [["decap"], ["decap"], ["decap"]]
+AB_COLUMNS = "BABBABBAB"
+AB_DUMMIES = {(1, 2), (7, 2), (8, 0)}  # (column, row) sites left as dummies inside the array
+AB_ROWS = 3
+
 
 # LAYERS
 L = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -201,6 +203,21 @@ def piece(device, fingers, x, y, channel, drops=1, parity=0):
     return x + right_end + GAP, finger
 
 
+def split(rows):
+    named = collections.Counter(device for devices in rows for device in devices)
+    seen = collections.Counter()
+    pieces = []
+    for devices in rows:
+        pieces.append([])
+        for device in devices:
+            total = DEVICES[device][3]
+            fingers = total // named[device] + (1 if seen[device] < total % named[device] else 0)
+            assert fingers > 0, f"{device} has fewer fingers than pieces"
+            seen[device] += 1
+            pieces[-1].append((device, fingers))
+    return pieces
+
+
 def row(pieces, x0, y, channel, drops=1, parity=0):
     x = x0
     height = 0.0
@@ -227,10 +244,11 @@ def reach(net, y):
     spine_points.setdefault(net, []).append(y)
 
 
+*decap_pieces, n_pieces, p_pieces, header_pieces = split(DECAP_ROWS + [N_ROW, P_ROW, HEADER_ROW])
 taps = []
 y = 0.0
 decap_ys = []
-for pieces in DECAP_ROWS:
+for pieces in decap_pieces:
     taps.append(("ptap1", "vss", y))
     y += 2.0
     decap_ys.append(y)
@@ -239,7 +257,7 @@ for pieces in DECAP_ROWS:
 taps.append(("ptap1", "vss", y))
 y += 2.0
 ch0 = Channel("0", ["vss", "h", "m"], y)
-for pieces, row_y in zip(DECAP_ROWS, decap_ys):
+for pieces, row_y in zip(decap_pieces, decap_ys):
     decap_right, _ = row(pieces, X0, row_y, ch0)
 
 # lead resistor
@@ -255,18 +273,18 @@ for net, head_x in ((NETS["rm"][1], resistor_x - length - 0.28), (NETS["rm"][2],
 y = resistor_y + 0.7 + 1.0
 taps.append(("ptap1", "vss", y))
 n_y = y + 2.0
-ch1_y = n_y + max(DEVICES[d][1] / DEVICES[d][3] for d, _ in N_ROW) + 0.56 + 1.0
+ch1_y = n_y + max(DEVICES[device][1] / DEVICES[device][3] for device in N_ROW) + 0.56 + 1.0
 # a, b and t each lie between quiet tracks
 ch1 = Channel("1", ["t", "vss", "a", "h", "b", "vtl", "x", "m", "out", "r", "in"], ch1_y)
-n_right, _ = row(N_ROW, X0, n_y, ch1)
+n_right, _ = row(n_pieces, X0, n_y, ch1)
 p_y = ch1.top + 1.2
-p_right, p_height = row(P_ROW, X0, p_y, ch1, parity=1)
+p_right, p_height = row(p_pieces, X0, p_y, ch1, parity=1)
 ntap_y = p_y + p_height + 0.56 + 1.0
 taps.append(("ntap1", "h", ntap_y))
 box("nwell", X0 - 0.6, p_y - 0.6, p_right + 0.6, ntap_y + 1.4)
 ch2 = Channel("2", ["h", "vbp", "vdd"], ntap_y + 3.0)
 header_y = ch2.top + 1.2
-header_right, header_height = row(HEADER_ROW, X0, header_y, ch2, drops=8)
+header_right, header_height = row(header_pieces, X0, header_y, ch2, drops=8)
 vdd_tap_y = header_y + header_height + 0.56 + 1.0
 taps.append(("ntap1", "vdd", vdd_tap_y))
 box("nwell", X0 - 0.6, header_y - 0.6, header_right + 0.6, vdd_tap_y + 1.4)
@@ -296,9 +314,6 @@ for channel in (ch0, ch1, ch2):
 # MIM ARRAYS
 # Every unit has a ring of dummies around its array. Dummy plates are both tied to vss.
 PITCH = 7.0
-AB_COLUMNS = "BABBABBAB"
-AB_DUMMIES = {(1, 2), (7, 2), (8, 0)}
-AB_ROWS = 3
 mim_x = snap(spine_x[SPINES[-1]] + 9.0)
 
 
@@ -345,8 +360,18 @@ def down_stub(x, y_from, y_to):
     square("topvia2", x, y_to, 0.9)
 
 
+def unit_side(*names):
+    area = sum(MIM[name][0] * MIM[name][1] for name in names)
+    side = snap(math.sqrt(area / sum(MIM[name][2] for name in names)))
+    for name in names:
+        w, l, count = MIM[name]
+        assert abs(count * side * side / (w * l) - 1) < 0.005, f"{name} units miss its area"
+    return side
+
+
 # input high-pass: top plates on in, bottom plates on x
-size, count = MIM["chp"]
+size = unit_side("chp")
+count = MIM["chp"][2]
 hp_cx = lambda i: mim_x + PITCH * (i + 1)
 hp_cy = lambda j: 9.0 + PITCH * (j + 1)
 for i in range(count):
@@ -367,7 +392,9 @@ m4_feed("x", hp_cy(0), inner[0] + 0.3)
 m4_feed("vss", hp_cy(-1), outer_left + 1.0)
 
 # resonator capacitors: one vss sheet under C_A, C_B and their dummies
-size, _ = MIM["ca"]
+size = unit_side("ca", "cb")
+assert AB_COLUMNS.count("A") * AB_ROWS - sum(AB_COLUMNS[i] == "A" for i, _ in AB_DUMMIES) == MIM["ca"][2]
+assert AB_COLUMNS.count("B") * AB_ROWS - sum(AB_COLUMNS[i] == "B" for i, _ in AB_DUMMIES) == MIM["cb"][2]
 ab_cx = lambda i: mim_x + PITCH * (i + 1)
 ab_cy = lambda j: hp_cy(1) + 2 * PITCH + PITCH * (j + 1)
 columns = {"A": [], "B": []}
