@@ -129,12 +129,12 @@ def shapes_of(cell, layer):
 
 # CHANNELS AND DROPS
 class Channel:
-    def __init__(self, name, nets, y0):
+    def __init__(self, name, nets, y0, used=None):
         self.name = name
         self.tracks = {net: snap(y0 + 0.3 + TRACK * i) for i, net in enumerate(nets)}
         self.top = y0 + 0.3 + TRACK * len(nets)
         self.bottom = y0
-        self.used = set()
+        self.used = set() if used is None else used  # slots taken, shared by channels whose drops cross
         self.spans = {}
 
     def drop(self, net, x_low, x_high, y_from, parity=0):
@@ -156,7 +156,7 @@ class Channel:
 
 
 # TRANSISTOR PIECES
-def piece(device, fingers, x, y, channel, drops=1, parity=0):
+def piece(device, fingers, x, y, channel, drops=1, parity=0, rail=None):
     kind, width, length, total = DEVICES[device]
     finger = round(width / total / 0.01) * 0.01
     cell = layout.create_cell(kind, "SG13_dev", {"w": f"{finger * fingers:.3f}u", "l": f"{length}u", "ng": fingers})
@@ -199,7 +199,8 @@ def piece(device, fingers, x, y, channel, drops=1, parity=0):
     span = (right_end - left_end) / drops
     for k in range(drops):
         for key, net in (("g", gate), ("s", source), ("d", drain)):
-            channel.drop(net, x + left_end + k * span, x + left_end + (k + 1) * span, y + levels[key], parity)
+            target = rail if rail is not None and net in rail.tracks else channel
+            target.drop(net, x + left_end + k * span, x + left_end + (k + 1) * span, y + levels[key], parity)
     return x + right_end + GAP, finger
 
 
@@ -218,11 +219,11 @@ def split(rows):
     return pieces
 
 
-def row(pieces, x0, y, channel, drops=1, parity=0):
+def row(pieces, x0, y, channel, drops=1, parity=0, rail=None):
     x = x0
     height = 0.0
     for device, fingers in pieces:
-        x, finger = piece(device, fingers, x, y, channel, drops, parity)
+        x, finger = piece(device, fingers, x, y, channel, drops, parity, rail)
         height = max(height, finger)
     return x - GAP, height
 
@@ -272,14 +273,20 @@ for net, head_x in ((NETS["rm"][1], resistor_x - length - 0.28), (NETS["rm"][2],
     box("m2", min(x, head_x) - 0.2, head_y - 0.2, max(x, head_x) + 0.2, head_y + 0.2)
 y = resistor_y + 0.7 + 1.0
 taps.append(("ptap1", "vss", y))
-n_y = y + 2.0
+
+# Sources reach rails on the far side of their rows, so that channel 1 carries signals only.
+# a and b lie between quiet tracks.
+slots = set()
+vss_rail = Channel("1s", ["vss"], y + 1.4, slots)
+n_y = vss_rail.top + 0.8
 ch1_y = n_y + max(DEVICES[device][1] / DEVICES[device][3] for device in N_ROW) + 0.56 + 1.0
-# a, b and t each lie between quiet tracks
-ch1 = Channel("1", ["t", "vss", "a", "h", "b", "vtl", "x", "m", "out", "r", "in"], ch1_y)
-n_right, _ = row(n_pieces, X0, n_y, ch1)
+ch1 = Channel("1", ["a", "vtl", "b", "r", "t", "m", "x", "in", "out"], ch1_y, slots)
 p_y = ch1.top + 1.2
-p_right, p_height = row(p_pieces, X0, p_y, ch1, parity=1)
-ntap_y = p_y + p_height + 0.56 + 1.0
+p_height = max(DEVICES[device][1] / DEVICES[device][3] for device in P_ROW)
+h_rail = Channel("1h", ["h"], p_y + p_height + 0.56 + 0.6, slots)
+n_right, _ = row(n_pieces, X0, n_y, ch1, rail=vss_rail)
+p_right, _ = row(p_pieces, X0, p_y, ch1, parity=1, rail=h_rail)
+ntap_y = h_rail.top + 0.8
 taps.append(("ntap1", "h", ntap_y))
 box("nwell", X0 - 0.6, p_y - 0.6, p_right + 0.6, ntap_y + 1.4)
 ch2 = Channel("2", ["h", "vbp", "vdd"], ntap_y + 3.0)
@@ -302,7 +309,7 @@ for kind, net, tap_y in taps:
     reach(net, tap_y + 0.5)
 
 # tracks
-for channel in (ch0, ch1, ch2):
+for channel in (ch0, vss_rail, ch1, h_rail, ch2):
     for net, (low, high) in channel.spans.items():
         track_y = channel.tracks[net]
         if net in spine_x:
@@ -310,6 +317,7 @@ for channel in (ch0, ch1, ch2):
             square("via4", high, track_y, 0.19)
             reach(net, track_y)
         box("m4", low - 0.15, track_y - 0.15, high + 0.15, track_y + 0.15)
+        label("m4", net, low, track_y, port=False)
 
 # MIM ARRAYS
 # Every unit has a ring of dummies around its array. Dummy plates are both tied to vss.
@@ -346,7 +354,7 @@ def tm1_feed(net, feed_y, x_end):
 
 
 def m4_feed(net, feed_y, x_end):
-    for channel in (ch0, ch1, ch2):
+    for channel in (ch0, vss_rail, ch1, h_rail, ch2):
         assert not channel.bottom - 0.5 < feed_y < channel.top + 0.5, f"feed {net} crosses channel {channel.name}"
     square("via4", spine_x[net], feed_y, 0.19)
     box("m4", spine_x[net] - 0.15, feed_y - 0.15, x_end + 0.15, feed_y + 0.15)
