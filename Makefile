@@ -66,6 +66,8 @@ stepcheck: rtl venv
 
 # LAYOUT
 # ap4 from its klayout.db script, with the kit's PCells
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: build/gds/ap4.gds
 

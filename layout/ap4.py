@@ -230,12 +230,11 @@ def row(pieces, x0, y, channel, drops=1, parity=0, rail=None):
 
 def tap(kind, x1, x2, y):
     pcell(kind, {"w": "1u", "l": f"{snap(x2 - x1):.3f}u"}, x2, y, rotation=1)
-    return y + 0.5
 
 
 # FLOORPLAN
-# From the bottom: decoupling rows, channel 0, lead resistor, NMOS row, channel 1, PMOS row,
-# channel 2 and the header. Metal3 drops reach the Metal4 tracks of a row's own channel, and
+# From the bottom: decoupling rows, channel 0, lead resistor, vss rail, NMOS row, channel 1,
+# PMOS row, h rail, channel 2 and the header. Metal3 drops reach the Metal4 tracks of a row's own channel, and
 # Metal5 spines on the right join a net's tracks, taps and MIM feeds.
 X0 = 1.0
 spine_points = {}
@@ -291,7 +290,7 @@ taps.append(("ntap1", "h", ntap_y))
 box("nwell", X0 - 0.6, p_y - 0.6, p_right + 0.6, ntap_y + 1.4)
 ch2 = Channel("2", ["h", "vbp", "vdd"], ntap_y + 3.0)
 header_y = ch2.top + 1.2
-header_right, header_height = row(header_pieces, X0, header_y, ch2, drops=8)
+header_right, header_height = row(header_pieces, X0, header_y, ch2, drops=8)  # the whole rail current
 vdd_tap_y = header_y + header_height + 0.56 + 1.0
 taps.append(("ntap1", "vdd", vdd_tap_y))
 box("nwell", X0 - 0.6, header_y - 0.6, header_right + 0.6, vdd_tap_y + 1.4)

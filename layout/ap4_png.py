@@ -1,3 +1,4 @@
+import os
 import sys
 
 import klayout.lay as lay
@@ -8,7 +9,7 @@ width = int(sys.argv[3]) if len(sys.argv) > 3 else 1400
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
-view.load_layer_props("/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
 bbox = view.active_cellview().cell.dbbox()
