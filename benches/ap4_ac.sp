@@ -86,6 +86,5 @@ echo "f0_ghz = $&f0_ghz"
 echo "q = $&q"
 echo "f0_err_pct = $&f0_err_pct"
 echo "q_err_pct = $&q_err_pct"
-echo "a_peak = $&a_peak"
 .endc
 .end
