@@ -46,21 +46,21 @@ poles: venv
 	$(PYTHON) synth/poles.py --out synth/cells.csv
 
 # WHOLE CIRCUIT AT TYP
-typ: rtl venv
+typ: rtl venv layout
 	$(RUN) $(SIGNOFF) sim $(CONFIG) top --corner typ --samples 0
 
 # ONE BENCH AT ONE CORNER: make sim BENCH=filt CORNER=typ
 BENCH ?= top
 CORNER ?= typ
-sim: rtl venv
+sim: rtl venv layout
 	$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-cells: rtl venv
+cells: rtl venv layout
 	$(RUN) $(SIGNOFF) sim $(CONFIG) cells --corner $(CORNER) --samples 0
 
 # STEP CHECK
 # The transient figures with the time step halved once, against a plain run (doc/bench_times.rst).
-stepcheck: rtl venv
+stepcheck: rtl venv layout
 	$(RUN) $(SIGNOFF) sim $(CONFIG) env top --corner $(CORNER) --samples 0 --out build/signoff/stepcheck.full
 	$(RUN) $(SIGNOFF) sim $(CONFIG) env top --corner $(CORNER) --samples 0 --at step_scale=0.5 --out build/signoff/stepcheck.half
 

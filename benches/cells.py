@@ -7,6 +7,7 @@ set, else the one that the calibration loop finds at this corner.
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -41,14 +42,37 @@ echo "ac_points = 601"
 """
 
 
+def header_probes(netlist, cell):
+    """Drain-current probes of CELL's header, from its schematic or its flat extraction.
+
+    A schematic cell holds one rail instance. An extracted cell holds the header's pieces
+    as PMOS with their gate on vbp and their source on vdd.
+    """
+    match = re.search(rf"^\.subckt {cell} (.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise spice.SimulationError(f"no subcircuit {cell} in the netlist")
+    body = match.group(1)
+    if re.search(r"^xrail \S+ h vdd vss rail\b", body, re.M | re.I):
+        return ["xrail.xh"]
+    pieces = [m.group(1).lower() for m in re.finditer(
+        r"^(x\S+) (?:h vbp vdd|vdd vbp h) vdd sg13_lv_pmos\b", body, re.M | re.I)]
+    if not pieces:
+        raise spice.SimulationError(f"{cell}: no header found")
+    return pieces
+
+
 def main():
     code = int(os.environ["CELLS_CODE"]) if os.environ.get("CELLS_CODE") else calibration.calibrate()[0]
     nodes = " ".join(NODES + INNER)
-    rails = "\n".join(
-        f"let rail{i}_ua = 1e6 * abs(@n.xdut.xfilt.x{i}.xrail.xh.nsg13_lv_pmos[ids])\n"
-        f"let rail{i}_v = v(xdut.xfilt.x{i}.h)\n"
-        f"echo \"ap{i}_rail_ua = $&rail{i}_ua\"\n"
-        f"echo \"ap{i}_rail_v = $&rail{i}_v\"" for i in range(1, 5))
+    netlist = pathlib.Path(spice.setting("SIGNOFF_NETLIST")).read_text()
+    rails = []
+    for i in range(1, 5):
+        current = " + ".join(f"abs(@n.xdut.xfilt.x{i}.{p}.nsg13_lv_pmos[ids])" for p in header_probes(netlist, f"ap{i}"))
+        rails.append(f"let rail{i}_ua = 1e6 * ({current})\n"
+                     f"let rail{i}_v = v(xdut.xfilt.x{i}.h)\n"
+                     f"echo \"ap{i}_rail_ua = $&rail{i}_ua\"\n"
+                     f"echo \"ap{i}_rail_v = $&rail{i}_v\"")
+    rails = "\n".join(rails)
     figures_op = spice.run("cells_ac", calibration.fixed(code, analysis=AC.format(nodes=nodes, rails=rails, rail_nodes=" ".join(RAILS))),
                            expect=("ac_points",) + tuple(f"ap{i}_rail_ua" for i in range(1, 5)))
     data = wrdata.read(spice.folder() / "cells_ac.txt")

@@ -145,6 +145,24 @@ Measurements and benches
   cycles before reset release, the command benches start from the operating point, and the
   transient benches run at ngspice's default relative tolerance.
 
+Layout of ap4
+-------------
+
+- **Vias 5 nm short (V1.a, V2.a).** Each corner of a via was snapped to the 5 nm grid on its
+  own, which gave 0.185 and 0.195 um vias. The script snaps the centre and adds half the size.
+- **Drops without end caps (M3.c1, V3.c1).** A drop drawn from the strap to the track lost both
+  end caps when it ran downwards. Drops are drawn from their lower to their upper end.
+- **TopVia2 enclosure (TV2.c).** 1.64 um TopMetal1 feeds left 0.37 um around the via. The feeds
+  are 2.0 um wide.
+- **Drops colliding in the shared channel.** The drops of the PMOS and NMOS rows met in the
+  channel between them. They take alternate 0.5 um slots, and the resistor's heads reach a free
+  slot within 6 um through a Metal2 stub.
+- **Coupling between a and b.** The first extraction gave 163 fF on a and 138 fF on b, with
+  35 fF from a to b and 33 fF from a to x on neighbouring tracks. A 1.2 um track pitch, the vtl
+  track between a and b, the resonator's devices next to the spines and the sources on rails
+  outside the channel bring it to 113 and 84 fF (``signoff extract``), against the 11 and 9 fF
+  that the schematic estimated.
+
 Blocks
 ------
 
