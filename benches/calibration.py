@@ -10,6 +10,7 @@ T_CLOCK = 40e-9
 T_CLOCK_START = 20e-9   # the bench starts CLK here; the core needs it only from reset release
 T_RELEASE = 30e-9       # between clock edges; the supplies are on from the operating point
 CAL_CYCLES_MAX = 40.5  # the row allows 40 cycles from the release; the search needs 33.8
+DONE_STOP_V = 0.75       # above half of VDDD at every corner, below VDDD at 1.14 V
 
 CORE = """\
 .include design/filter.sp
@@ -51,29 +52,35 @@ Rrst rst_s rst_n 50
 Ain [clk rst_n cmp_out] [dclk drst dcmp] to_logic
 Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] sar
 Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [d5 d4 d3 d2 d1 d0 cal_en cal_done settle sel_p sel_n chop strobe] to_pins
-.save v(rst_n) v(cal_done) v(strobe) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v({p}) v({n}) v({vcm})
+* The run stops about 7 ns after CAL_DONE, through a copy of it delayed by an RC, so the
+* idle cycles after the search cost nothing. t_stop only bounds a search that never ends.
+Rdone cal_done done_late 10k
+Cdone done_late 0 1p
+.save v(rst_n) v(cal_done) v(done_late) v(strobe) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v({p}) v({n}) v({vcm})
 .csparam logic_high={{vddd}}
 .control
 set xtrtol=7
+stop when v(done_late) > {done_level}
 tran {t_step} {t_stop}
 let half = logic_high / 2
 meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done when v(cal_done)=$&half rise=1
+meas tran t_end when v(done_late)=$&half rise=1
 let cycles = (t_done - t_release) / {period}
 echo "cal_cycles = $&cycles"
 let code = (32*v(d5) + 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0)) / logic_high
-meas tran cal_code find code at={t_read}
+meas tran cal_code find code at=$&t_end
 let p_dev = v({p}) - v({vcm})
 let n_dev = v({n}) - v({vcm})
 let cm_dev = (p_dev + n_dev) / 2
 meas tran p_last_v find p_dev when v(strobe)=$&half rise=6
 meas tran n_last_v find n_dev when v(strobe)=$&half rise=6
-meas tran p_max_v max p_dev from={t_release} to={t_stop}
-meas tran p_min_v min p_dev from={t_release} to={t_stop}
-meas tran n_max_v max n_dev from={t_release} to={t_stop}
-meas tran n_min_v min n_dev from={t_release} to={t_stop}
-meas tran cm_max_v max cm_dev from={t_release} to={t_stop}
-meas tran cm_min_v min cm_dev from={t_release} to={t_stop}
+meas tran p_max_v max p_dev from={t_release} to=$&t_end
+meas tran p_min_v min p_dev from={t_release} to=$&t_end
+meas tran n_max_v max n_dev from={t_release} to=$&t_end
+meas tran n_min_v min n_dev from={t_release} to=$&t_end
+meas tran cm_max_v max cm_dev from={t_release} to=$&t_end
+meas tran cm_min_v min cm_dev from={t_release} to=$&t_end
 echo "p_last = $&p_last_v"
 echo "n_last = $&n_last_v"
 echo "p_max = $&p_max_v"
@@ -120,8 +127,8 @@ def run_loop(devices, name, nodes=("xdut.xloop.p", "xdut.xloop.n", "xdut.xloop.x
     body = devices + LOGIC.format(
         t_clock=T_CLOCK_START, high=T_CLOCK / 2 - 200e-12, period=T_CLOCK,
         t_release=T_RELEASE, t_edge=T_RELEASE + 200e-12, t_step=t_stop / 50, t_stop=t_stop,
-        t_read=t_stop - T_CLOCK / 4, p=nodes[0], n=nodes[1], vcm=nodes[2])
-    figures = spice.run(name, body, expect=("cal_cycles", "cal_code"))
+        done_level=DONE_STOP_V, p=nodes[0], n=nodes[1], vcm=nodes[2])
+    figures = spice.run(name, body, expect=("cal_cycles", "cal_code"), stop_figure="t_end")
     if details is not None:
         details.update(figures)
     code = int(round(figures["cal_code"]))

@@ -68,11 +68,34 @@ def conflicting_subcircuits(text):
     return sorted(name for name, found in bodies.items() if len(found) > 1)
 
 
-def run(name, body, expect=(), title=None):
+def read_log(text, stop_figure=None):
+    """Printed figures of an ngspice log, and the lines that void the run.
+
+    One 'tran simulation interrupted' is the deck's own stop when STOP_FIGURE,
+    the measure of its stopping condition, was printed.
+    """
+    # a singular matrix during gmin stepping is only a warning, so it is not matched here
+    problems = [line for line in text.splitlines()
+                if re.search(r"^\s*Error\b|Timestep too small|simulation\(s\) aborted|simulation interrupted", line)]
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    stops = [line for line in problems if line.strip() == "tran simulation interrupted"]
+    if stop_figure and len(stops) == 1 and stop_figure.lower() in figures:
+        problems.remove(stops[0])
+    return figures, problems
+
+
+def run(name, body, expect=(), title=None, stop_figure=None):
     """Write NAME.sp from the signoff header, its cells and body; return printed figures.
 
     A deck that ngspice rejects, a run that stops early or a missing figure
-    raises SimulationError, so the bench exits non-zero.
+    raises SimulationError, so the bench exits non-zero. A deck that ends its
+    transient with its own 'stop when' names STOP_FIGURE, a measure of the
+    stopping condition; one interruption is then accepted if that figure was
+    measured.
     """
     if not COSIM.exists() and "cal_sar_cosim" in body:
         raise SimulationError(f"{COSIM} is missing; build the logic first (make rtl)")
@@ -108,18 +131,10 @@ def run(name, body, expect=(), title=None):
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.perf_counter() - start_wall
     cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
-    text = log.read_text(errors="replace")
-    # a singular matrix during gmin stepping is only a warning, so it is not matched here
-    problems = [line for line in text.splitlines()
-                if re.search(r"^\s*Error\b|Timestep too small|simulation\(s\) aborted|simulation interrupted", line)]
+    figures, problems = read_log(log.read_text(errors="replace"), stop_figure)
     if result.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit {result.returncode}"
         raise SimulationError(f"{deck}: {detail}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
     figures["run_wall_s"] = wall
     figures["run_cpu_s"] = cpu
     missing = [key for key in expect if key.lower() not in figures]

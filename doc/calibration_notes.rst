@@ -87,45 +87,60 @@ Results
 All figures are from the schematic, one run at each corner, with the cal bench (``signoff sim
 ... cal --samples 0``), the vref bench, the clkgen_seq bench and the cmp bench.
 
-.. list-table:: cal bench
+.. list-table:: cal bench, after the VTL loop's bias was restored
    :header-rows: 1
 
    * - Corner
      - Code
-     - Cycles
      - Gm at the code (uS)
      - Target (uS)
-     - err_pct
+     - signed_err_pct
      - untrimmed_pct
      - P, N swing (mV)
      - Transient wall, CPU (s)
    * - typ
-     - 0
-     - 33.78
-     - 260.0
+     - 23
+     - 252.1
      - 250.0
-     - 4.0
-     - 28.1
-     - 133, 134
-     - 128.0, 121.3
+     - +0.82
+     - +9.3
+     - 130, 147
+     - 173, 170
    * - slow_cold
-     - 31
-     - 33.78
-     - 244.0
+     - 47
+     - 260.1
      - 274.8
-     - 11.2 (below)
-     - -11.0
-     - 104, 83
-     - 133.9, 124.9
+     - -5.36
+     - -18.0
+     - 107, 101
+     - 174, 171
+   * - slow_hot
+     - 40
+     - 262.0
+     - 274.9
+     - -4.69
+     - -12.2
+     - 100, 101
+     - 122, 121
+   * - fast_cold
+     - 23
+     - 301.2
+     - 225.1
+     - +33.8
+     - +45.0
+     - 197, 167
+     - 159, 155
    * - fast_hot
-     - 0
-     - 33.78
-     - 290.8
+     - 18
+     - 295.4
      - 225.2
-     - 29.1
-     - 64.3
-     - 217, 184
-     - 126.7, 120.5
+     - +31.2
+     - +49.5
+     - 218, 179
+     - 157, 152
+
+Every search took 33.78 cycles. The transient runs to 40.5 cycles, so that a search within the
+row's 40 cycles still gives a figure.
 
 The transient is the replica loop at the ``cal_loop`` level with the logic in d_cosim, 1.41 us
 from the operating point, run with one other ngspice run beside it. It takes 120 to 125 s of CPU,
@@ -274,3 +289,18 @@ Each entry gives the cause and the fix.
   code 3 and the loop-only deck code 31, so the loop's decisions there are near balance over a
   wide span of codes and follow small differences between the decks (the filter's load on vbp,
   vtl and vcm, the supply ramp, and xtrtol).
+- **Packet larger than its design at the fast corners (open).** With vtl restored, the loop
+  lands within 0.8 % at typ and 4.7 to 5.4 % low at the slow corners, but 31 to 34 % high at the
+  fast ones. Runs of the loop deck with the DAC pins held (the logic still sequencing, scratch
+  copies not kept) separate the terms. The charge that the replica delivers to P and N over the
+  twelve cycles of each polarity equals its operating-point Gm times dV to within 1 % at
+  fast_cold (code 3), so the replica integrates as measured. The packets through the P and N
+  steering are 13 % above 3 Vt Csc at the bcs MIM value there, and the loop's P - N crosses
+  zero near code 24. Crossed runs of the cal bench put +14.8 % on the ff transistors at typical
+  passives, supply and temperature, and +6.0 % on bcs passives with tt transistors. The supply
+  is not the cause: fast_cold at 1.2 V keeps the packet 11 % above the replica's charge at code
+  3. Ideal switches in the SC path leave the fast_cold packet the same and move typ by 20 codes
+  the other way, so the MOS switches' share is of that size at typ and small at ff. The part of
+  the replica's current that flows into Csc while phi1 joins it to P or N is erased in the next
+  phi2, and the timing of phi1 against the steering edges is the next suspect at ff; neither
+  has been separated yet.

@@ -44,11 +44,11 @@ Revised cells
   fixed 3 fF at gm_pos's node t is dropped, because t carries about 80 fF of device
   capacitance for each unit of k. ``gm_pos_ac`` at typ moved from +1.94 to +2.53 deg at
   0.75 GHz with it.
-- **Loop deck and whole circuit find different codes (open, DR-33).** At typ the loop deck finds
-  code 21 and the top bench code 14 (schematic, ``cal`` and ``top`` at typ). Both now run with
-  ``xtrtol=7`` and the same relative tolerance, so the difference lies in the circuit around the
-  loop (the filter's load on vbp, vtl and vcm, and the supply ramp before reset), which is not
-  found yet.
+- **Loop deck and whole circuit found different codes (DR-33).** At typ the loop deck found
+  code 21 and the top bench code 14. vtl, which the starved VTL loop moved with a time constant
+  of about 1.6 us, had settled from the operating point in the loop deck but not from the supply
+  ramp in top. With the loop at its design gain both find code 23 at typ and 47 at slow_cold
+  (``cal`` and ``top``, schematic).
 - **Burst steps in the top bench.** Gear at the steps that error control takes moved the envelope
   delays by hundreds of picoseconds. In a one-off run of the env tone on the provisional cells
   (typ, code 32, a scratch deck that was not kept) the envelope delay read 23.7 ps from the AC

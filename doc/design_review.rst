@@ -299,7 +299,8 @@ findings below changed the architecture. The state of each fix is given after it
      - The loop-only calibration (reltol 2e-3) found code 30 where top (reltol 1e-4) found 29.
      - serious
      - The loop-only deck keeps the devices and tolerances of the whole circuit.
-       Open: the loop deck finds code 21 at typ, the top bench 14.
+       Built: with vtlgen's loop at its design gain, the loop deck (``cal``) and the whole
+       circuit (``top``) both find code 23 at typ and 47 at slow_cold (schematic).
      - A recorded check that both find the same code at typ and one other corner.
    * - DR-34
      - A one-unit replica spread -28 % to +82 % of target over 20 samples.
