@@ -149,8 +149,8 @@ Short devices at node t
 Node t limits gm_pos twice. Its pole sets the lag that the lead must cancel, and the magnitude
 loss at 0.75 GHz, which the lead cannot repair because it adds only susceptance. The as-built
 gm_pos at typ (``gm_pos_ac``, schematic, k = 4, calibrated unit current) gives a ratio of
--1.00 %, +2.53 deg at 0.75 GHz, -27.8 % of real part at 0.75 GHz and 5.16 times gm_neg's input
-capacitance. We tried to raise the t pole with shorter devices in S1, L and R, keeping S2 and
+-0.33 %, +2.27 deg at 0.75 GHz, -27.2 % of real part at 0.75 GHz and 5.16 times gm_neg's input
+capacitance. Over the five corners its phase at 0.75 GHz spans -0.26 to +5.59 deg. We tried to raise the t pole with shorter devices in S1, L and R, keeping S2 and
 the units of the cells at 0.25 um.
 
 Single devices, 1 um wide, at each corner's trip-point bias (Vgs 0.34 to 0.48 V, Vsg 0.37 to
@@ -176,28 +176,31 @@ replicas resized to match:
 S1, L and R                        n1    cin_ratio  phase at     ratio_750meg_pct  t_rest_mv
                                                     0.75 GHz
 =================================  ====  =========  ===========  ================  =========
-0.25 um units (as built)           1.2   1.44       -37.4        -31.6             0.3
-0.25 um units (as built)           2.4   2.85       -30.5        -21.9             0.2
-0.25 um units (as built)           4.8   5.68       -27.1        -16.3             -0.2
-PMOS 0.13 um 5.1 um, NMOS 0.25 um  1.2   0.90       -26.3        -15.6             4.7
-PMOS 0.13 um 5.1 um, NMOS 0.25 um  2.4   1.78       -19.7        -7.6              4.8
-PMOS 0.13 um 5.1 um, NMOS 0.25 um  4.8   3.55       -16.2        -4.0              4.6
+0.25 um units (as built)           1.2   1.44       -37.4        -31.2             0.3
+0.25 um units (as built)           2.4   2.85       -30.5        -21.3             0.2
+0.25 um units (as built)           4.8   5.68       -27.0        -15.9             -0.2
+PMOS 0.13 um 5.1 um, NMOS 0.25 um  1.2   0.91       -26.4        -15.3             4.7
+PMOS 0.13 um 5.1 um, NMOS 0.25 um  2.4   1.79       -19.8        -7.3              4.8
+PMOS 0.13 um 5.1 um, NMOS 0.25 um  4.8   3.55       -16.2        -3.7              4.6
 =================================  ====  =========  ===========  ================  =========
 
-With the lead set for zero phase at typ, the 2.4-unit cases give a cin_ratio of 5.02 and
--27.4 % (0.25 um), 4.41 and -22.1 % (PMOS at 0.2 um, 5.72 um a unit) and 3.38 and -11.4 %
+With the lead set for zero phase at typ, the 2.4-unit cases give a cin_ratio of 5.04 and
+-26.9 % (0.25 um), 4.41 and -22.1 % (PMOS at 0.2 um, 5.72 um a unit) and 3.38 and -11.4 %
 (PMOS at 0.13 um). The 0.13 um PMOS cases carry a 2.8 um x 0.13 um trim device. A trim device at 0.13 um (1.4 to 5.4 um wide) cuts 1.5 to 2.6 deg of lag and
 needs vtl of 0.87 to 0.96 V at typ, against 0.75 V for the as-built trim.
 
 Over the five corners the short devices do not track S2:
 
-- PMOS at 0.13 um (n1 = 2.4, no lead): t rests -23.4 to +31.7 mV off S2's trip point and the
-  ratio spans -6.9 to +6.3 %.
+- PMOS at 0.13 um (n1 = 2.4, no lead): t rests -23.4 to +32.0 mV off S2's trip point and the
+  ratio spans -6.9 to +8.2 %.
 - PMOS at 0.13 um in S1 only, with L and R of the same kind as S2 (n1 = 2.4, no lead): the lag
   stays at 25 to 31 deg and the real part at -16 to -23 %, because L's capacitance is unchanged,
   while t rests -12.3 to +16.7 mV off and the ratio spans -2.2 to +1.6 %.
-- PMOS at 0.2 um (5.9 um a unit): t rests -0.7 to +8.1 mV off and the ratio spans +0.2 to
-  +1.5 %.
+- PMOS at 0.2 um (5.72 um a unit, no lead): t rests -2.4 to +6.1 mV off and the ratio spans
+  -0.3 to +1.0 %. With the lead set at typ the ratio spans -0.56 to +0.66 % and the phase -1.58
+  to +2.00 deg, against -0.26 to +5.59 deg as built. Such a unit draws 0.98 to 1.05 times the
+  current of a 0.25 um unit at the same rail voltage, so a cell's rail and the replica's would
+  move by different amounts.
 - PMOS and NMOS at 0.13 um (3.12 um and 3.3 um a unit, trip point matched at typ): with n1 = 2.4
   the first stage stays below unity gain at four corners (vtl at its floor, replica gain -1.8
   to -5.5 %). With n1 = 3 vtl runs above 1 V at the slow corners, t rests -22.3 to +19.5 mV off
@@ -213,9 +216,9 @@ We kept the 0.25 um units. A cin_ratio of at most 1.6 and a real part within -8 
 0.75 GHz cannot both be met with a diode load at t. The runs above fit a lag of
 tan(phi) = 0.43 + 0.40/n1 for 0.25 um units and 0.22 + 0.33/n1 with the 0.13 um PMOS, because
 the load's own gate and drain capacitance stays on t however large S1 and L become. With
-0.25 um units the lag tends to 23 deg and the real part stays below -16 % up to n1 = 4.8. With
-the 0.13 um PMOS, n1 = 2.4 reaches -7.6 % without the lead and -11.4 % with it, and the input
-capacitance of S1 alone is then 1.78 times gm_neg's.
+0.25 um units the lag tends to 23 deg and the real part is still -15.9 % at n1 = 4.8. With
+the 0.13 um PMOS, n1 = 2.4 reaches -7.3 % without the lead and -11.4 % with it, and the input
+capacitance of S1 alone is then 1.79 times gm_neg's.
 
 What is met and what is not
 ---------------------------
