@@ -220,6 +220,33 @@ the load's own gate and drain capacitance stays on t however large S1 and L beco
 the 0.13 um PMOS, n1 = 2.4 reaches -7.3 % without the lead and -11.4 % with it, and the input
 capacitance of S1 alone is then 1.79 times gm_neg's.
 
+The cells' nodal fit (``synth/size_cells.py --pos-units 6.4`` at typ and code 32, without
+``--write``) shows how much of the cells' problem lies in gm_pos. The table gives the worst
+error of each cell against its section, with gm_pos's measured two-port or an ideal one (no lag,
+no reverse transfer, input capacitance a multiple of gm_neg's).
+
+================================================  =====  =====  ======  =====
+gm_pos in the fit                                 ap1    ap2    ap3     ap4
+                                                  (%)    (%)    (%)     (%)
+================================================  =====  =====  ======  =====
+as built, measured                                30.1   45.0   101.6   85.5
+PMOS at 0.2 um, lead at typ, measured             30.6   32.9   61.3    41.1
+PMOS at 0.13 um, lead at typ, measured            29.3   31.2   27.6    17.4
+ideal, input capacitance 5.2 times gm_neg's       28.5   30.5   65.6    38.0
+ideal, 3.0 times                                  27.5   29.2   25.5    16.0
+ideal, 1.6 times                                  27.4   29.1   24.6    15.1
+ideal, none                                       27.5   29.7   24.2    14.5
+================================================  =====  =====  ======  =====
+
+Below about 3.4 times gm_neg's input capacitance and -11 % of real part at 0.75 GHz, gm_pos no
+longer sets the fit. In every case of the table the MIM at A and B sits at its 50 fF floor and
+the damping diodes at or near theirs, so the units' own capacitance and output conductance at A
+and B already exceed what each section allows. With an ideal gm_pos and no load at the output
+the fit still ends 10 % off for ap1 and ap4. It reaches 0.06 % only when gm_neg's excess phase
+and its input and output capacitance are removed as well, with wider bounds on the elements.
+Units with a 0.13 um PMOS (5.1 um) in every gm_neg and gm_pos give 24.6, 27.6, 22.9 and
+13.8 %, because their output conductance rises as their capacitance falls.
+
 What is met and what is not
 ---------------------------
 
