@@ -147,11 +147,22 @@ Short devices at node t
 -----------------------
 
 Node t limits gm_pos twice. Its pole sets the lag that the lead must cancel, and the magnitude
-loss at 0.75 GHz, which the lead cannot repair because it adds only susceptance. The as-built
-gm_pos at typ (``gm_pos_ac``, schematic, k = 4, calibrated unit current) gives a ratio of
--0.33 %, +2.27 deg at 0.75 GHz, -27.2 % of real part at 0.75 GHz and 5.16 times gm_neg's input
-capacitance. Over the five corners its phase at 0.75 GHz spans -0.26 to +5.59 deg. We tried to raise the t pole with shorter devices in S1, L and R, keeping S2 and
-the units of the cells at 0.25 um.
+loss at 0.75 GHz, which the lead cannot repair because it adds only susceptance. The block as
+built with the 0.25 um units gives, in ``gm_pos_ac`` (schematic, k = 4, calibrated unit
+current):
+
+==========  =========  ===========  ================  ================  =========  ==========
+corner      ratio_pct  phase_deg    ratio_600meg_pct  ratio_750meg_pct  cin_ratio  gout_ratio
+==========  =========  ===========  ================  ================  =========  ==========
+typ         -0.33      +2.27        -18.6             -27.2             5.16       1.14
+slow_cold   -0.25      +0.57        -15.8             -23.3             5.14       1.13
+slow_hot    +0.03      -0.26        -15.2             -22.7             5.12       1.11
+fast_cold   -0.59      +5.59        -22.7             -32.9             5.20       1.17
+fast_hot    -0.48      +3.95        -22.1             -32.1             5.17       1.14
+==========  =========  ===========  ================  ================  =========  ==========
+
+We tried to raise the t pole with shorter devices in S1, L and R, keeping S2 and the units of
+the cells at 0.25 um.
 
 Single devices, 1 um wide, at each corner's trip-point bias (Vgs 0.34 to 0.48 V, Vsg 0.37 to
 0.51 V), schematic:
@@ -186,8 +197,9 @@ PMOS 0.13 um 5.1 um, NMOS 0.25 um  4.8   3.55       -16.2        -3.7           
 
 With the lead set for zero phase at typ, the 2.4-unit cases give a cin_ratio of 5.04 and
 -26.9 % (0.25 um), 4.41 and -22.1 % (PMOS at 0.2 um, 5.72 um a unit) and 3.38 and -11.4 %
-(PMOS at 0.13 um). The 0.13 um PMOS cases carry a 2.8 um x 0.13 um trim device. A trim device at 0.13 um (1.4 to 5.4 um wide) cuts 1.5 to 2.6 deg of lag and
-needs vtl of 0.87 to 0.96 V at typ, against 0.75 V for the as-built trim.
+(PMOS at 0.13 um). The 0.13 um PMOS cases carry a 2.8 um x 0.13 um trim device. A trim
+device at 0.13 um (1.4 to 5.4 um wide) cuts 1.5 to 2.6 deg of lag and needs vtl of 0.87 to
+0.96 V at typ, against 0.75 V for the as-built trim.
 
 Over the five corners the short devices do not track S2:
 
@@ -245,7 +257,8 @@ and B already exceed what each section allows. With an ideal gm_pos and no load 
 the fit still ends 10 % off for ap1 and ap4. It reaches 0.06 % only when gm_neg's excess phase
 and its input and output capacitance are removed as well, with wider bounds on the elements.
 Units with a 0.13 um PMOS (5.1 um) in every gm_neg and gm_pos give 24.6, 27.6, 22.9 and
-13.8 %, because their output conductance rises as their capacitance falls.
+13.8 %, because the unit's gm/gds falls from 26.6 to 18.6 as its input capacitance falls from
+14.9 to 8.5 fF.
 
 What is met and what is not
 ---------------------------
@@ -257,11 +270,12 @@ What is met and what is not
   which is the aim of DR-26. Under mismatch it carries up to 2.5 uA.
 - The loop's phase margin is 57 to 86 deg with the real load.
 - The residual phase at 0.75 GHz misses the +/-0.5 deg target. At the nominal unit current it
-  spans -1.1 to +0.8 deg, and once the unit current follows the MIM it spans -3.5 to +2.7 deg.
+  spans -1.1 to +0.8 deg, and once the unit current follows the MIM it spans -3.5 to +2.7 deg
+  (0.3 um units) or -0.26 to +5.59 deg (0.25 um units, table above).
 - VTL misses the settling target narrowly. The replica's gain is within 0.16 % 40 ns after the
   step, against 0.1 %, and drifts to 0.3 to 0.7 % at 80 ns while the bench's vbp settles.
 - The magnitude of gm_pos falls 19 to 28 % below gm_neg at 0.6 GHz, and its input capacitance
-  is 4.8 times larger. Neither is a target here, but both move the cells' w0 and Q.
+  is 4.8 times larger (15 to 23 % and 5.1 to 5.2 times with the 0.25 um units). Neither is a target here, but both move the cells' w0 and Q.
 - Under mismatch the ratio is not held (sigma 8 %).
 
 Design failures and fixes
