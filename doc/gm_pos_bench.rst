@@ -167,14 +167,14 @@ the cells at 0.25 um.
 Single devices, 1 um wide, at each corner's trip-point bias (Vgs 0.34 to 0.48 V, Vsg 0.37 to
 0.51 V), schematic:
 
-=========  ===========  ===========  ==========  ==========  ==============================
-device     current at   current at   gm/Cgg      gm/Cgg      current ratio 0.13/0.25 um
-           0.25 um, typ 0.13 um, typ 0.25 um     0.13 um     over the five corners
-           (uA)         (uA)         (uS/fF)     (uS/fF)
-=========  ===========  ===========  ==========  ==========  ==============================
-NMOS       4.87         0.98         32.7        15.9        0.15 to 0.27
-PMOS       1.35         1.58         10.3        23.0        0.63 to 1.71
-=========  ===========  ===========  ==========  ==========  ==============================
+=========  ============  ============  ==========  ==========  ==============================
+device     current at    current at    gm/Cgg      gm/Cgg      current ratio 0.13/0.25 um
+           0.25 um, typ  0.13 um, typ  0.25 um     0.13 um     over the five corners
+           (uA)          (uA)          (uS/fF)     (uS/fF)
+=========  ============  ============  ==========  ==========  ==============================
+NMOS       4.87          0.98          32.7        15.9        0.15 to 0.27
+PMOS       1.35          1.58          10.3        23.0        0.63 to 1.71
+=========  ============  ============  ==========  ==========  ==============================
 
 The short NMOS carries a fifth of the current at the same gate voltage and has half the gm per
 gate capacitance, so only the PMOS gains from a short channel. Its strength against the
