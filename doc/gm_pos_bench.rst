@@ -253,9 +253,17 @@ ideal, none                                       27.5   29.7   24.2    14.5
 Below about 3.4 times gm_neg's input capacitance and -11 % of real part at 0.75 GHz, gm_pos no
 longer sets the fit. In every case of the table the MIM at A and B sits at its 50 fF floor and
 the damping diodes at or near theirs, so the units' own capacitance and output conductance at A
-and B already exceed what each section allows. With an ideal gm_pos and no load at the output
-the fit still ends 10 % off for ap1 and ap4. It reaches 0.06 % only when gm_neg's excess phase
-and its input and output capacitance are removed as well, with wider bounds on the elements.
+and B already exceed what each section allows.
+
+With an ideal gm_pos (1.6 times) the output sum runs out first, and its input leg kl0 sits at
+its bound of 12 in all four cells. With the output sum's units (Gl0, Gl1, Gld) made ideal, ap1
+and ap4 reach 5.7 and 5.2 %, against 16.7 and 14.9 % with the resonator's units (Gm3, Gqa,
+Gqb) ideal and 18.8 and 16.2 % with the high-pass units (Gx, Gm1) ideal. Without the next
+stage's load at the output they reach 10.3 and 9.6 %. The fit reaches 0.06 % only when gm_neg's
+excess phase and its input and output capacitance are all removed, with wider bounds on the
+elements. The fit is a local search from six starts, so these figures can move by a few %
+between similar cases.
+
 Units with a 0.13 um PMOS (5.1 um) in every gm_neg and gm_pos give 24.6, 27.6, 22.9 and
 13.8 %, because the unit's gm/gds falls from 26.6 to 18.6 as its input capacitance falls from
 14.9 to 8.5 fF.
