@@ -224,8 +224,8 @@ An offset at t reaches S2 as an input offset, which raises a 0.25 um unit's gm b
 corner also moves its rail, and with it every gm_neg on that rail, by an amount that differs
 from cell to cell and from the replica.
 
-We kept the 0.25 um units. A cin_ratio of at most 1.6 and a real part within -8 % at
-0.75 GHz cannot both be met with a diode load at t. The runs above fit a lag of
+We kept the 0.25 um units. No sizing we ran meets a cin_ratio of at most 1.6 and a real part
+within -8 % at 0.75 GHz together while t is loaded by a diode. The runs above fit a lag of
 tan(phi) = 0.43 + 0.40/n1 for 0.25 um units and 0.22 + 0.33/n1 with the 0.13 um PMOS, because
 the load's own gate and drain capacitance stays on t however large S1 and L become. With
 0.25 um units the lag tends to 23 deg and the real part is still -15.9 % at n1 = 4.8. With
