@@ -160,6 +160,131 @@ of -14.7 to +5.1 % (sigma 8.0 %), a replica gain error of -9.3 to +5.5 % (sigma 
 phase of -2.8 to +6.6 deg, t resting -12.6 to +6.4 mV off its trip point and up to 2.5 uA in the
 trim device.
 
+Short devices at node t
+-----------------------
+
+Node t limits gm_pos twice. Its pole sets the lag that the lead must cancel, and the magnitude
+loss at 0.75 GHz, which the lead cannot repair because it adds only susceptance. The block as
+built with the 0.25 um units gives, in ``gm_pos_ac`` (schematic, k = 4, calibrated unit
+current):
+
+==========  =========  ===========  ================  ================  =========  ==========
+corner      ratio_pct  phase_deg    ratio_600meg_pct  ratio_750meg_pct  cin_ratio  gout_ratio
+==========  =========  ===========  ================  ================  =========  ==========
+typ         -0.33      +2.27        -18.6             -27.2             5.16       1.14
+slow_cold   -0.25      +0.57        -15.8             -23.3             5.14       1.13
+slow_hot    +0.03      -0.26        -15.2             -22.7             5.12       1.11
+fast_cold   -0.59      +5.59        -22.7             -32.9             5.20       1.17
+fast_hot    -0.48      +3.95        -22.1             -32.1             5.17       1.14
+==========  =========  ===========  ================  ================  =========  ==========
+
+We tried to raise the t pole with shorter devices in S1, L and R, keeping S2 and the units of
+the cells at 0.25 um.
+
+Single devices, 1 um wide, at each corner's trip-point bias (Vgs 0.34 to 0.48 V, Vsg 0.37 to
+0.51 V), schematic:
+
+=========  ============  ============  ==========  ==========  ==============================
+device     current at    current at    gm/Cgg      gm/Cgg      current ratio 0.13/0.25 um
+           0.25 um, typ  0.13 um, typ  0.25 um     0.13 um     over the five corners
+           (uA)          (uA)          (uS/fF)     (uS/fF)
+=========  ============  ============  ==========  ==========  ==============================
+NMOS       4.87          0.98          32.7        15.9        0.15 to 0.27
+PMOS       1.35          1.58          10.3        23.0        0.63 to 1.71
+=========  ============  ============  ==========  ==========  ==============================
+
+The short NMOS carries a fifth of the current at the same gate voltage and has half the gm per
+gate capacitance, so only the PMOS gains from a short channel. Its strength against the
+0.25 um PMOS moves by a factor of 2.7 over the corners (0.97 to 1.12 at 0.2 um).
+
+``gm_pos_ac`` at typ with the lead removed, schematic, k = 4, L of n1/1.2 units a k, vtlgen's
+replicas resized to match:
+
+=================================  ====  =========  ===========  ================  =========
+S1, L and R                        n1    cin_ratio  phase at     ratio_750meg_pct  t_rest_mv
+                                                    0.75 GHz
+=================================  ====  =========  ===========  ================  =========
+0.25 um units (as built)           1.2   1.44       -37.4        -31.2             0.3
+0.25 um units (as built)           2.4   2.85       -30.5        -21.3             0.2
+0.25 um units (as built)           4.8   5.68       -27.0        -15.9             -0.2
+PMOS 0.13 um 5.1 um, NMOS 0.25 um  1.2   0.91       -26.4        -15.3             4.7
+PMOS 0.13 um 5.1 um, NMOS 0.25 um  2.4   1.79       -19.8        -7.3              4.8
+PMOS 0.13 um 5.1 um, NMOS 0.25 um  4.8   3.55       -16.2        -3.7              4.6
+=================================  ====  =========  ===========  ================  =========
+
+With the lead set for zero phase at typ, the 2.4-unit cases give a cin_ratio of 5.04 and
+-26.9 % (0.25 um), 4.41 and -22.1 % (PMOS at 0.2 um, 5.72 um a unit) and 3.38 and -11.4 %
+(PMOS at 0.13 um). The 0.13 um PMOS cases carry a 2.8 um x 0.13 um trim device. A trim
+device at 0.13 um (1.4 to 5.4 um wide) cuts 1.5 to 2.6 deg of lag and needs vtl of 0.87 to
+0.96 V at typ, against 0.75 V for the as-built trim.
+
+Over the five corners the short devices do not track S2:
+
+- PMOS at 0.13 um (n1 = 2.4, no lead): t rests -23.4 to +32.0 mV off S2's trip point and the
+  ratio spans -6.9 to +8.2 %.
+- PMOS at 0.13 um in S1 only, with L and R of the same kind as S2 (n1 = 2.4, no lead): the lag
+  stays at 25 to 31 deg and the real part at -16 to -23 %, because L's capacitance is unchanged,
+  while t rests -12.3 to +16.7 mV off and the ratio spans -2.2 to +1.6 %.
+- PMOS at 0.2 um (5.72 um a unit, no lead): t rests -2.4 to +6.1 mV off and the ratio spans
+  -0.3 to +1.0 %. With the lead set at typ the ratio spans -0.56 to +0.66 % and the phase -1.58
+  to +2.00 deg, against -0.26 to +5.59 deg as built. Such a unit draws 0.98 to 1.05 times the
+  current of a 0.25 um unit at the same rail voltage, so a cell's rail and the replica's would
+  move by different amounts.
+- PMOS and NMOS at 0.13 um (3.12 um and 3.3 um a unit, trip point matched at typ): with n1 = 2.4
+  the first stage stays below unity gain at four corners (vtl at its floor, replica gain -1.8
+  to -5.5 %). With n1 = 3 vtl runs above 1 V at the slow corners, t rests -22.3 to +19.5 mV off
+  and the ratio spans +2.1 to +13.3 %. These units draw less than a rail unit, so the calibrated
+  unit current at typ falls from 7.7 to 5.6 uA.
+
+An offset at t reaches S2 as an input offset, which raises a 0.25 um unit's gm by 0.28 % at
+5 mV and 0.69 % at 10 mV (typ). A short unit that does not draw exactly one rail unit at every
+corner also moves its rail, and with it every gm_neg on that rail, by an amount that differs
+from cell to cell and from the replica.
+
+We kept the 0.25 um units. No sizing we ran meets a cin_ratio of at most 1.6 and a real part
+within -8 % at 0.75 GHz together while t is loaded by a diode. The runs above fit a lag of
+tan(phi) = 0.43 + 0.40/n1 for 0.25 um units and 0.22 + 0.33/n1 with the 0.13 um PMOS, because
+the load's own gate and drain capacitance stays on t however large S1 and L become. With
+0.25 um units the lag tends to 23 deg and the real part is still -15.9 % at n1 = 4.8. With
+the 0.13 um PMOS, n1 = 2.4 reaches -7.3 % without the lead and -11.4 % with it, and the input
+capacitance of S1 alone is then 1.79 times gm_neg's.
+
+The cells' nodal fit (``synth/size_cells.py --pos-units 6.4`` at typ and code 32, without
+``--write``) shows how much of the cells' problem lies in gm_pos. The table gives the worst
+error of each cell against its section, with gm_pos's measured two-port or an ideal one (no lag,
+no reverse transfer, input capacitance a multiple of gm_neg's).
+
+================================================  =====  =====  ======  =====
+gm_pos in the fit                                 ap1    ap2    ap3     ap4
+                                                  (%)    (%)    (%)     (%)
+================================================  =====  =====  ======  =====
+as built, measured                                30.1   45.0   101.6   85.5
+PMOS at 0.2 um, lead at typ, measured             30.6   32.9   61.3    41.1
+PMOS at 0.13 um, lead at typ, measured            29.3   31.2   27.6    17.4
+ideal, input capacitance 5.2 times gm_neg's       28.5   30.5   65.6    38.0
+ideal, 3.0 times                                  27.5   29.2   25.5    16.0
+ideal, 1.6 times                                  27.4   29.1   24.6    15.1
+ideal, none                                       27.5   29.7   24.2    14.5
+================================================  =====  =====  ======  =====
+
+Below about 3.4 times gm_neg's input capacitance and -11 % of real part at 0.75 GHz, gm_pos no
+longer sets the fit. In every case of the table the MIM at A and B sits at its 50 fF floor and
+the damping diodes at or near theirs, so the units' own capacitance and output conductance at A
+and B already exceed what each section allows.
+
+With an ideal gm_pos (1.6 times) the output sum runs out first, and its input leg kl0 sits at
+its bound of 12 in all four cells. With the output sum's units (Gl0, Gl1, Gld) made ideal, ap1
+and ap4 reach 5.7 and 5.2 %, against 16.7 and 14.9 % with the resonator's units (Gm3, Gqa,
+Gqb) ideal and 18.8 and 16.2 % with the high-pass units (Gx, Gm1) ideal. Without the next
+stage's load at the output they reach 10.3 and 9.6 %. The fit reaches 0.06 % only when gm_neg's
+excess phase and its input and output capacitance are all removed, with wider bounds on the
+elements. The fit is a local search from six starts, so these figures can move by a few %
+between similar cases.
+
+Units with a 0.13 um PMOS (5.1 um) in every gm_neg and gm_pos give 24.6, 27.6, 22.9 and
+13.8 %, because the unit's gm/gds falls from 26.6 to 18.6 as its input capacitance falls from
+14.9 to 8.5 fF.
+
 What is met and what is not
 ---------------------------
 
@@ -170,11 +295,12 @@ What is met and what is not
   which is the aim of DR-26. Under mismatch it carries up to 2.5 uA.
 - The loop's phase margin is 57 to 86 deg with the real load.
 - The residual phase at 0.75 GHz misses the +/-0.5 deg target. At the nominal unit current it
-  spans -1.1 to +0.8 deg, and once the unit current follows the MIM it spans -3.5 to +2.7 deg.
+  spans -1.1 to +0.8 deg, and once the unit current follows the MIM it spans -3.5 to +2.7 deg
+  (0.3 um units) or -0.26 to +5.59 deg (0.25 um units, table above).
 - VTL misses the settling target narrowly. The replica's gain is within 0.16 % 40 ns after the
   step, against 0.1 %, and drifts to 0.3 to 0.7 % at 80 ns while the bench's vbp settles.
 - The magnitude of gm_pos falls 19 to 28 % below gm_neg at 0.6 GHz, and its input capacitance
-  is 4.8 times larger. Neither is a target here, but both move the cells' w0 and Q.
+  is 4.8 times larger (15 to 23 % and 5.1 to 5.2 times with the 0.25 um units). Neither is a target here, but both move the cells' w0 and Q.
 - Under mismatch the ratio is not held (sigma 8 %).
 
 Design failures and fixes
