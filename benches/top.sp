@@ -27,7 +27,9 @@ Rrst rst_s rst_n 50
 * CALIBRATION LOGIC
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p
 .model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim"]
+* The logic's outputs follow the clock by a flop's clock-to-output, 0.19 to 0.36 ns in the
+* kit's typical library. d_cosim's default of 1 ns moved the steering after phi1.
+.model sar d_cosim simulation="ivlng" delay=0.3n sim_args=["$ROOT/build/rtl/cal_sar_cosim"]
 Ain [clk rst_n cmp_out] [dclk drst dcmp] to_logic
 Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] sar
 Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [d5 d4 d3 d2 d1 d0 cal_en cal_done settle sel_p sel_n chop strobe] to_pins

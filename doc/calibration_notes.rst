@@ -87,7 +87,7 @@ Results
 All figures are from the schematic, one run at each corner, with the cal bench (``signoff sim
 ... cal --samples 0``), the vref bench, the clkgen_seq bench and the cmp bench.
 
-.. list-table:: cal bench, after the VTL loop's bias was restored
+.. list-table:: cal bench
    :header-rows: 1
 
    * - Corner
@@ -97,50 +97,45 @@ All figures are from the schematic, one run at each corner, with the cal bench (
      - signed_err_pct
      - untrimmed_pct
      - P, N swing (mV)
-     - Transient wall, CPU (s)
    * - typ
-     - 23
-     - 252.1
+     - 16
+     - 233.9
      - 250.0
-     - +0.82
-     - +9.3
-     - 130, 147
-     - 173, 170
+     - -6.46
+     - +9.1
+     - 133, 151
    * - slow_cold
      - 47
      - 260.1
      - 274.8
      - -5.36
      - -18.0
-     - 107, 101
-     - 174, 171
+     - 106, 93
    * - slow_hot
      - 40
      - 262.0
      - 274.9
      - -4.69
      - -12.2
-     - 100, 101
-     - 122, 121
+     - 98, 95
    * - fast_cold
-     - 23
-     - 301.2
+     - 0
+     - 238.9
      - 225.1
-     - +33.8
-     - +45.0
-     - 197, 167
-     - 159, 155
+     - +6.10
+     - +44.4
+     - 204, 178
    * - fast_hot
-     - 18
-     - 295.4
+     - 0
+     - 246.3
      - 225.2
-     - +31.2
-     - +49.5
-     - 218, 179
-     - 157, 152
+     - +9.36
+     - +49.0
+     - 224, 187
 
-Every search took 33.78 cycles. The transient runs to 40.5 cycles, so that a search within the
-row's 40 cycles still gives a figure.
+Every search took 33.76 cycles. The transient stops about 7 ns after CAL_DONE and is bounded at
+40.5 cycles, so that a search within the row's 40 cycles still gives a figure. It took 150 to
+175 s of CPU on a loaded machine, against the 2 minutes of the plan.
 
 The transient is the replica loop at the ``cal_loop`` level with the logic in d_cosim, 1.41 us
 from the operating point, run with one other ngspice run beside it. It takes 120 to 125 s of CPU,
@@ -289,18 +284,21 @@ Each entry gives the cause and the fix.
   code 3 and the loop-only deck code 31, so the loop's decisions there are near balance over a
   wide span of codes and follow small differences between the decks (the filter's load on vbp,
   vtl and vcm, the supply ramp, and xtrtol).
-- **Packet larger than its design at the fast corners (open).** With vtl restored, the loop
-  lands within 0.8 % at typ and 4.7 to 5.4 % low at the slow corners, but 31 to 34 % high at the
-  fast ones. Runs of the loop deck with the DAC pins held (the logic still sequencing, scratch
-  copies not kept) separate the terms. The charge that the replica delivers to P and N over the
-  twelve cycles of each polarity equals its operating-point Gm times dV to within 1 % at
-  fast_cold (code 3), so the replica integrates as measured. The packets through the P and N
-  steering are 13 % above 3 Vt Csc at the bcs MIM value there, and the loop's P - N crosses
-  zero near code 24. Crossed runs of the cal bench put +14.8 % on the ff transistors at typical
-  passives, supply and temperature, and +6.0 % on bcs passives with tt transistors. The supply
-  is not the cause: fast_cold at 1.2 V keeps the packet 11 % above the replica's charge at code
-  3. Ideal switches in the SC path leave the fast_cold packet the same and move typ by 20 codes
-  the other way, so the MOS switches' share is of that size at typ and small at ff. The part of
-  the replica's current that flows into Csc while phi1 joins it to P or N is erased in the next
-  phi2, and the timing of phi1 against the steering edges is the next suspect at ff; neither
-  has been separated yet.
+- **Steering after phi1.** d_cosim delays the logic's outputs by 1 ns unless told otherwise,
+  so sel_p and sel_n crossed 0.4 V 1.27 to 1.31 ns after the rising clock edge, while phi1 rose
+  0.78 ns (fast_cold) to 1.07 ns (typ) after it (loop deck with the DAC pins held, scratch copy
+  not kept). For the first 0.25 to 0.5 ns of every phi1 the packet went to the previous
+  cycle's node, more of it where the switches are fast. That put the fast corners 31 to 34 %
+  high and happened to bring typ within 0.8 %. The model now gives the logic the clock-to-output
+  of a kit flop, 0.3 ns (0.19 to 0.36 ns in the typical library), in the loop deck and in top.
+  The steering then settles before phi1 at every corner. The fast corners land at code 0, the
+  end of the DAC's span, 6.1 and 9.4 % high, and typ 6.5 % low (cal, schematic). clkgen's
+  margin is 0.3 to 0.5 ns at ff against a synthesised flop and its wire, which is thin.
+- **Loop balance below the DC Gm (open).** With the steering in order, the loop lands 4.7 to
+  6.5 % below the operating-point Gm at typ and the slow corners. Held-code runs at typ (code
+  22, before the steering was mended) put the replica's charge over the twelve cycles of each
+  polarity 6 % below its operating-point Gm times dV, while the packets were 5 % below 3 Vt Csc.
+  The part of the replica's current that flows into Csc while phi1 joins it to P or N, and is
+  erased in the next phi2, is one term of that size; the others are not separated yet. Ideal
+  switches in the SC path moved the typ balance by about 20 codes, so the MOS switches matter
+  as well.
