@@ -292,8 +292,9 @@ Each entry gives the cause and the fix.
   high and happened to bring typ within 0.8 %. The model now gives the logic the clock-to-output
   of a kit flop, 0.3 ns (0.19 to 0.36 ns in the typical library), in the loop deck and in top.
   The steering then settles before phi1 at every corner. The fast corners land at code 0, the
-  end of the DAC's span, 6.1 and 9.4 % high, and typ 6.5 % low (cal, schematic). clkgen's
-  margin is 0.3 to 0.5 ns at ff against a synthesised flop and its wire, which is thin.
+  end of the DAC's span, 6.1 and 9.4 % high, and typ 6.5 % low (cal, schematic). The
+  steering now leads phi1 by about 0.2 ns at fast_cold and 0.45 ns at typ (the edges measured
+  with the 1 ns delay, less 0.7 ns), which is thin against a synthesised flop and its wire.
 - **Loop balance below the DC Gm (open).** With the steering in order, the loop lands 4.7 to
   6.5 % below the operating-point Gm at typ and the slow corners. Held-code runs at typ (code
   22, before the steering was mended) put the replica's charge over the twelve cycles of each
