@@ -7,10 +7,11 @@ Xgatei clkp clkn vdd vss sg13g2_inv_1
 * NON-OVERLAP
 * Each NOR takes the other phase after its output stage, so the gap covers
 * the buffers. With en low, phi2 stays high and holds Csc on its references.
-* The logic changes the replica's steering on the rising edge, so phi1
-* waits a delay cell longer and never dumps with the previous cycle's
-* polarity.
-Xdly phi2d phi2 vdd vss sg13g2_dlygate4sd3_1
+* The logic changes the replica's steering a flop's delay after the rising
+* edge, so phi1 waits two delay cells longer and never dumps with the
+* previous cycle's polarity. One cell left 0.2 ns at fast_cold.
+Xdly phi2m phi2 vdd vss sg13g2_dlygate4sd3_1
+Xdly2 phi2d phi2m vdd vss sg13g2_dlygate4sd3_1
 Xnor1 phi1i clkn phi2d vdd vss sg13g2_nor2_1
 Xnor2 phi2i clkp phi1 vdd vss sg13g2_nor2_1
 
@@ -24,6 +25,7 @@ Xbphi2 phi2 phi2n vdd vss sg13g2_inv_4
 Cwclkn clkn vss 2f
 Cwclkp clkp vss 2f
 Cwphi2d phi2d vss 2f
+Cwphi2m phi2m vss 2f
 Cwphi1 phi1 vss 5f
 Cwphi1n phi1n vss 5f
 Cwphi2 phi2 vss 5f

@@ -210,9 +210,9 @@ most, while the transient takes half the CPU time. The loop deck keeps reltol 1e
      - 25.8
    * - clkgen_seq
      - non-overlap phi2 to phi1 (ps)
-     - 600
-     - 769
-     - 477
+     - 972
+     - 1227
+     - 791
    * - clkgen_seq
      - non-overlap phi1 to phi2 (ps)
      - 217
@@ -220,9 +220,9 @@ most, while the transient takes half the CPU time. The loop deck keeps reltol 1e
      - 154
    * - clkgen_seq
      - phi1 rise after CLK (ns)
-     - 0.90
-     - 1.17
-     - 0.69
+     - 1.27
+     - 1.63
+     - 1.00
    * - cmp
      - offset (nominal, mV) at vcm 0.34, 0.42, 0.50 V
      - -0.08, -0.09, -0.09
@@ -292,9 +292,11 @@ Each entry gives the cause and the fix.
   high and happened to bring typ within 0.8 %. The model now gives the logic the clock-to-output
   of a kit flop, 0.3 ns (0.19 to 0.36 ns in the typical library), in the loop deck and in top.
   The steering then settles before phi1 at every corner. The fast corners land at code 0, the
-  end of the DAC's span, 6.1 and 9.4 % high, and typ 6.5 % low (cal, schematic). The
-  steering now leads phi1 by about 0.2 ns at fast_cold and 0.45 ns at typ (the edges measured
-  with the 1 ns delay, less 0.7 ns), which is thin against a synthesised flop and its wire.
+  end of the DAC's span, 6.1 and 9.4 % high, and typ 6.5 % low (cal, schematic). With
+  one delay cell the steering led phi1 by only about 0.2 ns at fast_cold (the edges measured
+  with the 1 ns delay, less 0.7 ns), so clkgen now holds phi1 back by two delay cells. phi1
+  rises 0.27 ns later at fast_cold (clkgen_seq: 0.89 ns after its buffered clock, 1.00 ns at
+  fast_hot, 1.63 ns at slow_cold), and the cal bench finds the same codes at typ and fast_cold.
 - **Loop balance below the DC Gm (open).** With the steering in order, the loop lands 4.7 to
   6.5 % below the operating-point Gm at typ and the slow corners. Held-code runs at typ (code
   22, before the steering was mended) put the replica's charge over the twelve cycles of each
