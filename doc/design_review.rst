@@ -194,7 +194,10 @@ findings below changed the architecture. The state of each fix is given after it
      - serious
      - Each cell is sized by ``synth/size_cells.py`` with the next stage's input admittance in
        its nodal model.
-       Open: the nodal fit cannot reach the pole set with the revised gm_pos (doc/design_notes.rst).
+       Open: the nodal fit ends 30, 45, 102 and 86 % off ap1 to ap4 with the measured gm_pos, and
+       still 27, 29, 25 and 15 % off with an ideal one. The output sum runs out first (its input
+       leg at its bound of 12 units in every cell), and the MIM at A and B sits at its 50 fF floor
+       (doc/gm_pos_bench.rst).
      - ``mag_ripple`` and ``gd_linearity`` at every corner, the cell bench.
    * - DR-20
      - A 100 ns input coupling droops 14 % of a step between 100 and 150 ns.

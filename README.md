@@ -27,10 +27,15 @@ The blocks of the revised architecture are built and run together: a unit invert
 of its own, one current-source header and rail per cell, a segmented DAC that holds its master at
 the headers' drain voltage, a positive transconductor loaded by an inverter of its own kind with a
 gain-trim loop, the trial sequence in the logic, a two-phase clock generator and a replica whose
-switched-capacitor resistor swaps its plates. The calibration runs in 33.8 cycles. The filter
-itself does not yet reach its pole set: gm_pos carries about five times the input capacitance of
-gm_neg for the same gm, so the cells' nodes cannot reach 0.72 to 0.75 GHz (doc/design_notes.rst).
-Every row that misses is listed, with its figure, in `signoff/pending`.
+switched-capacitor resistor swaps its plates. The calibration runs in 33.8 cycles, and the loop
+deck and the whole circuit find the same code. ap4 is drawn (`layout/ap4.py`, doc/ap4_layout.rst),
+clean in DRC and matched in LVS, and every bench simulates its extraction.
+
+The filter itself does not yet reach its pole set. The nodal fit of the cells from measured unit
+data stays 15 to 30 % off each section even with an ideal gm_pos, because the units' own
+capacitance and output conductance at A, B and the output sum exceed what the sections allow
+(doc/gm_pos_bench.rst, doc/design_notes.rst). Every row that misses is listed, with its figure,
+in `signoff/pending`.
 
 ## Results
 
