@@ -23,6 +23,15 @@ Revised cells
   first cut's multiples on the new rails until gm_pos is rebuilt: its input capacitance must
   come down about fourfold (a first stage that is a small part of the unit, or a
   pseudo-differential cell, in which a positive Gm is a crossed pair).
+- **Attempts on the cells' fit (open).** Three attempts are recorded. The nodal fit with the
+  measured gm_pos ends 30, 45, 102 and 86 % off ap1 to ap4 (``synth/size_cells.py --pos-units
+  6.4`` at typ, code 32). gm_pos with a 0.13 um or 0.2 um PMOS at node t brings ap3 and ap4 to
+  28 and 17 % at best, and an ideal gm_pos to 25 and 15 % (doc/gm_pos_bench.rst). Raising the
+  output sum's bound from 12 to 40 units (a scratch copy of the script, not kept) leaves the fit
+  at 30, 45, 102 and 85 %, with Gm1 and Gm3 at their bounds of 60 units, C_hp at 0.5 pF and
+  the MIM at A and B at the 50 fF floor. The unit's gm over its capacitance, about 2 pi 2.7 GHz,
+  is too close to the sections' w0 for this topology, whatever C is chosen, because every
+  capacitance at A and B scales with the Gm that drives it.
 - **Rail current of gm_pos.** gm_pos draws 6.4 units of rail current for each unit of k (first
   stage 2.4, load 2, trip copy 1, second stage 1), so each cell's rail carries 6.4 units for
   every unit of its Gm2 as well as one for every unit of gm_neg.
