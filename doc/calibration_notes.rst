@@ -304,4 +304,7 @@ Each entry gives the cause and the fix.
   The part of the replica's current that flows into Csc while phi1 joins it to P or N, and is
   erased in the next phi2, is one term of that size; the others are not separated yet. Ideal
   switches in the SC path moved the typ balance by about 20 codes, so the MOS switches matter
-  as well.
+  as well. With an ideal transconductor in place of the replica's gm_pos (a scratch copy at typ,
+  code 16, steering in order), P - N ends each trial at +2.0 mV for 233.9 uS and +23.7 mV for
+  251.5 uS, so the SC side balances near 232 uS, 7.7 % below the design's 18 f Csc. The bias
+  therefore lies in the SC resistor and its switches, not in the replica.
