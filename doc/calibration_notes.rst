@@ -307,4 +307,7 @@ Each entry gives the cause and the fix.
   as well. With an ideal transconductor in place of the replica's gm_pos (a scratch copy at typ,
   code 16, steering in order), P - N ends each trial at +2.0 mV for 233.9 uS and +23.7 mV for
   251.5 uS, so the SC side balances near 232 uS, 7.7 % below the design's 18 f Csc. The bias
-  therefore lies in the SC resistor and its switches, not in the replica.
+  therefore lies in the SC resistor, not in the replica. With ideal switches as well, the
+  charge through the steering over the twelve cycles of each polarity is 5.30 pC against the
+  6.04 pC of 6 Vt Csc, 12 % short, while the ideal transconductor delivers 5.93 pC as
+  computed. Where that charge goes is not found yet.
