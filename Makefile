@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/ensdelayslope.toml
 
-.PHONY: all rtl venv cosim-check test poles typ signoff sim cells stepcheck clean
+.PHONY: all rtl venv cosim-check test poles typ signoff sim cells stepcheck crossings crossing-runs clean
 
 all: rtl
 
@@ -66,6 +66,31 @@ stepcheck: rtl venv
 
 signoff: rtl venv
 	$(RUN) $(SIGNOFF) run $(CONFIG)
+
+# CROSSINGS
+# Each block's shortest bench once at the crossed corners, outside CI (doc/crossings.rst).
+# crossings/crossings.toml includes the signoff configuration and adds the corners.
+CROSS_CONFIG := crossings/crossings.toml
+CROSS_BENCHES := cells cal idac_step unit cmp vref clkgen_seq idac_loop start gm_pos_ac vtl_loop
+CROSS_CORNERS := typ ss_cold ff_hot_low ss_bcs ff_wcs sf fs
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).log))
+
+crossings: rtl venv
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) crossings/tables.py build/crossings doc/crossings.rst
+
+crossing-runs: $(CROSS_RUNS)
+
+# A run that misses or fails keeps its exit status in the log and does not stop the others.
+build/crossings/%.log:
+	start=$$(date +%s); \
+	$(RUN) $(SIGNOFF) sim $(CROSS_CONFIG) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --samples 0 --out build/crossings/$* > $@.part 2>&1; \
+	echo "exit = $$?" >> $@.part; \
+	echo "seconds = $$(( $$(date +%s) - start ))" >> $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build
