@@ -209,7 +209,7 @@ def generate(runs):
 
     times = [[f"``{b}``", BLOCKS[b]] + [f"{results[(b, c)]['seconds']:.0f}" for c in CORNERS] for b in TARGETS]
     out += ["Run times", "~~~~~~~~~", ""]
-    out += ["Wall-clock seconds of each run, two runs at a time.", ""]
+    out += ["Wall-clock seconds of each run, two runs at a time on a shared machine.", ""]
     out += list_table(["Bench", "Blocks"] + CORNERS, times)
 
     out += ["Figures", "~~~~~~~", ""]
