@@ -70,7 +70,10 @@ are not built yet (`signoff/pending`).
     make signoff     # the whole sign-off
 
 `make sim BENCH=filt CORNER=typ` runs one bench at one corner, `make cells` fits each cell's f0
-and Q in place, and `make stepcheck` runs env and top with the time step halved. RST_N must stay
+and Q in place, and `make stepcheck` runs env and top with the time step halved. `make layout`
+draws ap4 into build/gds/ (the benches simulate its extraction, so the sign-off targets build it
+first), and `make crossings` runs each block's shortest bench once at the crossed corners, outside
+CI, and rewrites the tables of doc/crossings.rst. RST_N must stay
 low for at least 2 us after the supply is valid, so that the bias, the DAC and the references have
 settled before the first trial (doc/datasheet.rst).
 
@@ -78,7 +81,8 @@ settled before the first trial (doc/datasheet.rst).
 
 The project needs `signoff`, the group's sign-off command, on the PATH, with ngspice 45 (with
 XSPICE and the Icarus d_cosim bridge), Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
-Its configuration is `signoff/ensdelayslope.toml`, which includes the locked limits. Only a last
+Its configurations are `signoff/ensdelayslope.toml`, which includes the locked limits, and
+`signoff/allpass4.toml`, which judges the drawn ap4 alone (DRC, LVS, extraction and one row). Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list. `.ci/run` installs Icarus and the Python packages into `.venv`, checks ngspice's
 version and its d_cosim bridge, builds the logic, runs the tests and runs `signoff run` on every
@@ -94,4 +98,6 @@ configuration in `signoff/`.
 | analysis/ | group delay from AC, and the envelope-peak delay of a burst |
 | synth/ | pole-set optimiser (poles.py) and the nodal sizing of the cells (size_cells.py) |
 | tests/ | pytest tests, with typed-in figures in tests/fixtures/ and own cases in tests/cases/ |
-| doc/ | design review table, design notes, block bench records, datasheet and bench times |
+| layout/ | the klayout.db script that draws ap4, and the script of its picture |
+| crossings/ | the configuration of the crossed corners and the script of doc/crossings.rst's tables |
+| doc/ | design review table, design notes, block bench records, layout note, datasheet and bench times |
