@@ -68,14 +68,16 @@ def conflicting_subcircuits(text):
     return sorted(name for name, found in bodies.items() if len(found) > 1)
 
 
-def read_log(text, stop_figure=None):
-    """Printed figures of an ngspice log, and the lines that void the run.
+def read_log(text, stop_figure=None, messages=""):
+    """Printed figures of ngspice's output TEXT, and the lines of TEXT and MESSAGES that void the run.
 
-    One 'tran simulation interrupted' is the deck's own stop when STOP_FIGURE,
-    the measure of its stopping condition, was printed.
+    MESSAGES is what ngspice wrote to stderr, kept apart because its notes
+    would otherwise land inside the printed lines. One 'tran simulation
+    interrupted' is the deck's own stop when STOP_FIGURE, the measure of its
+    stopping condition, was printed.
     """
     # a singular matrix during gmin stepping is only a warning, so it is not matched here
-    problems = [line for line in text.splitlines()
+    problems = [line for line in (text + "\n" + messages).splitlines()
                 if re.search(r"^\s*Error\b|Timestep too small|simulation\(s\) aborted|simulation interrupted", line)]
     figures = {}
     for line in text.splitlines():
@@ -123,15 +125,18 @@ def run(name, body, expect=(), title=None, stop_figure=None):
         "",
     ]))
     log = where / f"{name}.log"
+    err = where / f"{name}.err"
     start_wall = time.perf_counter()
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=where, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    # stderr apart: its unbuffered notes split the buffered figure lines of stdout
+    with open(log, "w") as out_handle, open(err, "w") as err_handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=where, stdout=out_handle,
+                                stderr=err_handle, stdin=subprocess.DEVNULL)
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.perf_counter() - start_wall
     cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
-    figures, problems = read_log(log.read_text(errors="replace"), stop_figure)
+    figures, problems = read_log(log.read_text(errors="replace"), stop_figure,
+                                 err.read_text(errors="replace"))
     if result.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit {result.returncode}"
         raise SimulationError(f"{deck}: {detail}")

@@ -72,12 +72,16 @@ Cw_dump dump vss 5f
 * cycle the plates are swapped, top to N and bottom to vtp, which gives N as
 * much. Both packets move P and N towards vcm alike, and each plate's
 * parasitic adds VDD/8 of charge in the packet's own direction.
-* f 1.5 Csc (VDD/4)/dV = 18 f Csc. Csc with unit A and that parasitic is
-* 0.5589 pF at typ, which gives 0.2515 mS at 25 MHz, half an LSB above the
-* 0.25 mS unit target, so the search rounds.
-XCsc top bot cap_cmim w=18.86u l=18.86u
-XCa ta ba cap_cmim w=3.5u l=3.5u
-XCb tb bb cap_cmim w=3.66u l=3.66u
+* f 1.5 Csc (VDD/4)/dV = 18 f Csc only for a hold node at a fixed level. The
+* dump is Csc in series with the 2.5 pF hold capacitor, and during phi1 Csc
+* takes its share of the replica's current, which the next phi2 erases. Both
+* are MIM ratios, and together they put the balance about 8 % below 18 f Csc
+* (loop deck with an ideal transconductor). Csc and the slope units are
+* 9.4 % larger than 18 f Csc = 0.2515 mS asks, so the loop balances half an
+* LSB above the 0.25 mS unit target at typ and the search rounds.
+XCsc top bot cap_cmim w=19.73u l=19.73u
+XCa ta ba cap_cmim w=3.66u l=3.66u
+XCb tb bb cap_cmim w=3.83u l=3.83u
 
 * slope units, grounded on both plates when out
 XMatn ta ena top vss sg13_lv_nmos w=0.5u l=0.13u ng=1

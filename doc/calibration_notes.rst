@@ -59,9 +59,12 @@ a P cycle its top plate goes to vtn and its bottom plate to P, which takes 1.5 C
 In an N cycle the plates are swapped (top to N, bottom to vtp), which gives N the same charge.
 The replica's input ladder (5, 1, 1 and 5 rppd units) spans vtp to vtn with its centre on the
 replica's own vcm diode, so dV = VDD/48 and the balance Gm = 18 f Csc is a ratio of the clock and
-the MIM. Csc was sized for 0.5589 pF at typ with unit A and an estimate of 3 fF for the plates'
-switch parasitics, which puts the balance half an LSB above the 0.25 mS unit target. The dump
-switches were widened since (see the failures below), which adds to that parasitic.
+the MIM for a hold node held at a fixed level. The dump is Csc in series with the 2.5 pF hold
+capacitor, and during phi1 Csc takes a share of the replica's current that the next phi2 erases.
+Both are MIM ratios, so they hold over the corners, and together they put the balance about 8 %
+below 18 f Csc. Csc (19.73 um square) with unit A is therefore 0.6116 pF at typ, 9.4 % above the
+0.5589 pF that 18 f Csc = 0.2515 mS asks, so the loop balances half an LSB above the 0.25 mS unit
+target.
 
 We did not keep the scheme with Csc charged between vcm + Vt and vcm. Its packets need no
 reference below vcm, but the replica's input ladder still needs an end below vcm at a distance
@@ -310,4 +313,10 @@ Each entry gives the cause and the fix.
   therefore lies in the SC resistor, not in the replica. With ideal switches as well, the
   charge through the steering over the twelve cycles of each polarity is 5.30 pC against the
   6.04 pC of 6 Vt Csc, 12 % short, while the ideal transconductor delivers 5.93 pC as
-  computed. Where that charge goes is not found yet.
+  computed. The node voltages over a trial (same copy) show the cause. Each dump is Csc in
+  series with the hold capacitor, so P ends it about 30 mV below vcm and N about 37 mV above,
+  and the packet, Csc (3 Vt + V_P - vcm), falls by that. The design's 18 f Csc had taken the
+  hold node as fixed. With the share of the replica's current that Csc takes during phi1, both
+  MIM ratios give 0.898 of 18 f Csc, 226 uS, which the run with ideal switches reproduces. Csc
+  and the slope units are now 9.4 % larger, which moved the cal bench to -1.22 % at typ (code
+  21) and +2.00 % at slow_cold (code 55) in a scratch copy.

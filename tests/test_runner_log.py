@@ -39,3 +39,14 @@ def test_second_interruption_voids_the_run():
 def test_errors_void_the_run_whatever_the_stop():
     _, problems = spice.read_log(STOPPED + "Error: no such vector\n", stop_figure="t_end")
     assert problems == ["Error: no such vector"]
+
+
+def test_messages_void_the_run_but_give_no_figures():
+    figures, problems = spice.read_log("cal_cycles = 33.7\n", messages="Error: singular matrix\nrise_ns = 1\n")
+    assert problems == ["Error: singular matrix"]
+    assert figures == {"cal_cycles": 33.7}
+
+
+def test_stop_in_messages_is_accepted_with_its_measure():
+    _, problems = spice.read_log("t_end = 1e-06\n", stop_figure="t_end", messages="tran simulation interrupted\n")
+    assert problems == []
