@@ -101,40 +101,45 @@ All figures are from the schematic, one run at each corner, with the cal bench (
      - untrimmed_pct
      - P, N swing (mV)
    * - typ
-     - 16
-     - 233.9
+     - 21
+     - 247.0
      - 250.0
-     - -6.46
-     - +9.1
-     - 133, 151
+     - -1.22
+     - +9.2
+     - 126, 159
    * - slow_cold
-     - 47
-     - 260.1
+     - 55
+     - 280.3
      - 274.8
-     - -5.36
-     - -18.0
-     - 106, 93
+     - +2.00
+     - -18.1
+     - 114, 86
    * - slow_hot
-     - 40
-     - 262.0
+     - 46
+     - 276.7
      - 274.9
-     - -4.69
+     - +0.64
      - -12.2
-     - 98, 95
+     - 107, 102
    * - fast_cold
      - 0
      - 238.9
      - 225.1
      - +6.10
      - +44.4
-     - 204, 178
+     - 194, 178
    * - fast_hot
      - 0
      - 246.3
      - 225.2
      - +9.36
      - +49.0
-     - 224, 187
+     - 215, 187
+
+The fast corners stop at code 0, the end of the DAC's span, with the replica still above its
+target. The span needed from fast_hot to slow_cold (about 61 codes at the present LSB, plus 6 at
+each end) does not fit in 64 codes with an LSB under 1.2 % of Gm, which is open as
+``dac_span_margin``.
 
 Every search took 33.76 cycles. The transient stops about 7 ns after CAL_DONE and is bounded at
 40.5 cycles, so that a search within the row's 40 cycles still gives a figure. It took 150 to
@@ -300,7 +305,7 @@ Each entry gives the cause and the fix.
   with the 1 ns delay, less 0.7 ns), so clkgen now holds phi1 back by two delay cells. phi1
   rises 0.27 ns later at fast_cold (clkgen_seq: 0.89 ns after its buffered clock, 1.00 ns at
   fast_hot, 1.63 ns at slow_cold), and the cal bench finds the same codes at typ and fast_cold.
-- **Loop balance below the DC Gm (open).** With the steering in order, the loop lands 4.7 to
+- **Loop balance below the DC Gm.** With the steering in order, the loop lands 4.7 to
   6.5 % below the operating-point Gm at typ and the slow corners. Held-code runs at typ (code
   22, before the steering was mended) put the replica's charge over the twelve cycles of each
   polarity 6 % below its operating-point Gm times dV, while the packets were 5 % below 3 Vt Csc.
