@@ -281,13 +281,16 @@ findings below changed the architecture. The state of each fix is given after it
      - serious
      - The target is the Gm that the pole set needs at the corner's MIM value, and top-plate
        parasitics are kept small.
-       Built: the cal bench takes its target from a MIM of Csc's size at the corner.
+       Built: the cal bench takes its target from a MIM of Csc's size at the corner. Csc is
+       sized for the dump in series with the hold capacitor (0.898 of 18 f Csc); cal reads
+       1.22, 2.00 and 0.64 % at typ, slow_cold and slow_hot, and the fast corners stop at code 0.
      - ``cal_accuracy`` and ``cal_accuracy_mc``.
    * - DR-31
      - The replica's offset raises P and N together by about 58 mV a trial at one sigma.
      - serious
      - Larger load devices or a common-mode reset between the polarities.
-       Open: P and N reach 140 mV at typ (cal), and reached 217 mV at fast_hot before the blocks were joined.
+       Open: P and N reach 159 mV at typ and 215 mV at fast_hot (cal). The loop lands within
+       2 % at typ and the slow corners all the same.
      - ``cal_accuracy_mc`` with the P and N common mode printed.
    * - DR-32
      - Two loops in idac had no stability shown, and the vref bench loaded the buffers ideally.
