@@ -94,6 +94,7 @@ crossings: rtl venv layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
+	echo $(CROSS_JOBS) > build/crossings/jobs
 	$(MAKE) -j$(CROSS_JOBS) crossing-runs
 	$(PYTHON) crossings/tables.py build/crossings doc/crossings.rst
 

@@ -21,7 +21,9 @@ Cload out vss 150f
 Vvss vss 0 0
 Vslope1 slope1 0 {slope1}
 Vslope0 slope0 0 {slope0}
-.options method=gear reltol=1e-4
+* KLU finds the whole core's operating point at slow_cold at code 55, where the default
+* solver's gmin and source stepping both fail.
+.options method=gear reltol=1e-4 klu
 """
 
 # The loop of the core alone, in the core's own order, so that a mismatch

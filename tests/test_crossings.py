@@ -64,3 +64,12 @@ def test_document_without_block_fails():
         tables.replace_block("Crossing runs\n=============\n", "table")
     text = f"head\n{tables.BEGIN}\nold\n{tables.END}\ntail\n"
     assert tables.replace_block(text, "new") == "head\nnew\ntail\n"
+
+
+def test_runs_without_their_job_count_fail(tmp_path):
+    (tmp_path / "commit").write_text("abc1234\n")
+    with pytest.raises(tables.RunError, match="jobs"):
+        tables.generate(tmp_path)
+    (tmp_path / "jobs").write_text("two\n")
+    with pytest.raises(tables.RunError, match="jobs"):
+        tables.generate(tmp_path)
