@@ -140,6 +140,17 @@ Filter
 Measurements and benches
 ------------------------
 
+- **Figure lines split by ngspice's notes.** The runner wrote ngspice's stdout and stderr into
+  one log. An unbuffered note of gmin stepping on stderr landed inside a buffered figure line
+  (``i_minus_mid = -5.24912Note: Starting dynamic gmin stepping ... E-06``), so the cal bench
+  found no figure at slow_hot in a scratch run, which is how typ sample 5 of cal_accuracy_mc gave
+  no value in the last whole run. stderr now goes to a file of its own, which the runner still
+  reads for errors.
+- **Operating point of the whole core at slow_cold.** With ap4 extracted and the code at 55,
+  the default solver's gmin and source stepping both failed in the fixed-code decks (stab and the
+  crossing run of cells at ss_cold and ss_bcs, "timestep too small" at a DAC pin buffer). The
+  decks of the whole core now use KLU, as the loop deck and top already did, and stab and filt
+  at slow_cold read 5.89 % and 11877 ps.
 - **No logic in a clone under a folder with capitals.** ngspice lowercases the path given in
   d_cosim's sim_args, so in a clone under /tmp/ci.kQKU every command bench reported "Unable to
   open input file", the co-simulator had no ports, CAL_DONE never rose and three filt runs hung
