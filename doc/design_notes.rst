@@ -143,9 +143,9 @@ Measurements and benches
 - **Figure lines split by ngspice's notes.** The runner wrote ngspice's stdout and stderr into
   one log. An unbuffered note of gmin stepping on stderr landed inside a buffered figure line
   (``i_minus_mid = -5.24912Note: Starting dynamic gmin stepping ... E-06``), so the cal bench
-  found no figure at slow_hot in a scratch run, which is how typ sample 5 of cal_accuracy_mc gave
-  no value in the last whole run. stderr now goes to a file of its own, which the runner still
-  reads for errors.
+  found no figure at slow_hot in a scratch run. The log of typ sample 5 of cal_accuracy_mc, which
+  gave no value in the last whole run, was not kept, so its cause is not known. stderr now goes to
+  a file of its own, which the runner still reads for errors.
 - **Operating point of the whole core at slow_cold.** With ap4 extracted and the code at 55,
   the default solver's gmin and source stepping both failed in the fixed-code decks (stab and the
   crossing run of cells at ss_cold and ss_bcs, "timestep too small" at a DAC pin buffer). The
