@@ -72,6 +72,9 @@ A transient figure must move by less than 10 ps when the time step is halved onc
      - 128.30 ps (10 ps)
      - ``signoff sim ... env --corner typ --samples 0`` with and without ``--at step_scale=0.5``
    * - top.rise_ns at typ
-     - -6.43 ns
-     - not run
-     - a halved top run needs about 30 minutes; ``make stepcheck`` runs both
+     - -6.9046 ns (8.4745 and 1.5699 ns at 0.15 and 0.6 GHz)
+     - -6.9010 ns (8.4709 and 1.5699 ns)
+     - ``make stepcheck`` at typ on commit d4e23c9 (before clkgen's second delay cell and the
+       larger Csc; code 16). The halved run passed the bench's 45 minutes under ``signoff sim``,
+       so its deck was run to the end by ngspice alone, with signoff's init file, and
+       ``benches/top_post.py`` read its bursts

@@ -272,7 +272,7 @@ findings below changed the architecture. The state of each fix is given after it
      - serious
      - The burst runs of env and top bound their step, and each transient figure is checked by
        halving the step once.
-       Built: env moves 0.45 ps when its step is halved at typ. The top bench's halving check is not run.
+       Built: env moves 0.45 ps and top's rise 3.6 ps when the step is halved at typ.
      - ``envelope_delay`` and ``function`` at every corner, the step check in
        ``doc/bench_times.rst``.
    * - DR-30
