@@ -61,7 +61,8 @@ Cload out vss 150f
 .save v(in) v(out) v(rst_n) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd_s) v(vddd_s) i(Vvdd) i(Vvddd)
 .csparam logic_high={vddd}
 .control
-set xtrtol=7
+* xtrtol stays at its default here: with xtrtol=7 the whole circuit stopped at fast_cold
+* with 'timestep too small' at 2.29 us, in the first trial
 tran 10n 4.36u
 let half = logic_high / 2
 meas tran t_release when v(rst_n)=$&half rise=1
