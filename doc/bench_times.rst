@@ -1,13 +1,14 @@
 Bench times
 ===========
 
-The times below are wall-clock minutes of each run in one whole ``signoff run
-signoff/ensdelayslope.toml`` in the working tree on an 8-core machine, with up to eight ngspice
-runs sharing the cores (read from the run folders' file times). That run took 37.5 minutes and
-276 CPU-minutes (user time). Both are over the 30 minutes and 200 CPU-minutes that the plan
-allows. The whole ``.ci/run`` from a clean clone (empty HOME, CI=true, under a folder with
-capitals) then took 45.0 minutes and 319 CPU-minutes, exited 0 and ended with SIGNOFF OPEN, with
-the same figures. ``signoff/pending`` lists the miss as ``ci_time``.
+The whole ``.ci/run`` from a clean clone (empty HOME, CI=true, under a folder with capitals) on
+commit 816bc5a took 55.2 minutes and 407 CPU-minutes (user time) on an 8-core machine. It ran the
+tests, signed off ``signoff/allpass4.toml`` (SIGNOFF OPEN) and ``signoff/ensdelayslope.toml``
+(SIGNOFF OPEN), and exited 0. Both times are over the 30 minutes and 200 CPU-minutes that the
+plan allows, and ``signoff/pending`` lists the miss as ``ci_time``. The per-bench minutes below
+are from the previous whole run (37.5 minutes, 276 CPU-minutes), before ap4's extraction entered
+every bench and before top ran its XSPICE devices at the default trtol, after which top took
+about 36 minutes a corner in the CI run.
 
 .. list-table::
    :header-rows: 1

@@ -58,6 +58,12 @@ Revised cells
   of about 1.6 us, had settled from the operating point in the loop deck but not from the supply
   ramp in top. With the loop at its design gain both find code 23 at typ and 47 at slow_cold
   (``cal`` and ``top``, schematic).
+- **top stopped at fast_cold with xtrtol=7.** After the logic's outputs moved to a flop's delay
+  and clkgen gained its second delay cell, the whole circuit stopped at fast_cold with "timestep
+  too small" at 2.29 us, in the first trial (clean-clone CI run). The same stop came with rshunt,
+  slower bridge edges, xtrtol=5 and a 0.4 ns logic delay (runs of top to 2.6 us at fast_cold),
+  and not with ngspice's default trtol for the XSPICE devices, which top now keeps. The loop
+  deck keeps xtrtol=7, because its transient passes at every corner and takes half the time.
 - **Burst steps in the top bench.** Gear at the steps that error control takes moved the envelope
   delays by hundreds of picoseconds. In a one-off run of the env tone on the provisional cells
   (typ, code 32, a scratch deck that was not kept) the envelope delay read 23.7 ps from the AC

@@ -228,7 +228,8 @@ findings below changed the architecture. The state of each fix is given after it
      - serious
      - The trial sequence moves into the logic, clkgen keeps only the SC phases, and settings
        change only where codes and figures stay the same.
-       Built in part: a calibration transient takes 140 to 167 s of CPU, top about 16 minutes at typ.
+       Open: a calibration transient takes 150 to 185 s of CPU, top about 36 minutes a corner, and
+       the clean-clone .ci/run 55.2 minutes and 407 CPU-minutes.
      - The CI log and ``doc/bench_times.rst``.
    * - DR-24
      - 0.5 % per-cell skew of w0 and Q gives 39 ps at the 95th percentile and 78 ps at worst.
@@ -306,7 +307,9 @@ findings below changed the architecture. The state of each fix is given after it
      - serious
      - The loop-only deck keeps the devices and tolerances of the whole circuit.
        Built: with vtlgen's loop at its design gain, the loop deck (``cal``) and the whole
-       circuit (``top``) both find code 23 at typ and 47 at slow_cold (schematic).
+       circuit (``top``) both found code 23 at typ and 47 at slow_cold. With top at the default
+       trtol for its XSPICE devices, the clean-clone CI run reads 22 against 21 at typ and 55
+       against 55 at slow_cold.
      - A recorded check that both find the same code at typ and one other corner.
    * - DR-34
      - A one-unit replica spread -28 % to +82 % of target over 20 samples.

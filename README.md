@@ -39,29 +39,33 @@ in `signoff/pending`.
 
 ## Results
 
-All figures are from the schematic (transistors with estimated wire loads, no layout yet), from
-the whole `signoff run signoff/ensdelayslope.toml` recorded in `doc/bench_times.rst`, unless the
-run column says otherwise.
+All figures are from the schematic with ap4's extraction (ap4 drawn and extracted, every other
+block with estimated wire loads), from the whole `signoff run signoff/ensdelayslope.toml` of the
+clean-clone CI run recorded in `doc/bench_times.rst`, unless the run column says otherwise.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typ: delay rise, 0.15 to 0.6 GHz bursts | at least 1.7 ns | -6.43 ns at typ (missed) | top, whole circuit, SAR acting, code 14 |
-| function | at least 1.7 ns | -3.94 to -6.88 ns (missed) | top at the five corners |
-| cal_cycles: reset release to CAL_DONE | at most 40 | 33.78 cycles at every corner | top |
-| power: all supplies, calibrated | at most 12 mW | 3.83 mW at typ | top |
-| gd_linearity | at most 80 ps | 4994 ps at typ, worst 9077 ps (missed) | filt |
-| gd_swing | at least 2.0 ns | -8.19 ns at typ (missed) | filt |
-| mag_ripple | at most 3 dB | 22.7 dB at typ, worst 26.1 dB (missed) | filt |
-| cal_accuracy: replica Gm/C against target | at most 4 % | 1.90 % at typ (code 21), worst 29.8 % at fast_cold (missed) | cal |
-| cal_accuracy_mc | at most 4 % | one of 20 samples gave no value (missed) | cal, 20 samples |
+| function_typ: delay rise, 0.15 to 0.6 GHz bursts | at least 1.7 ns | -6.14 ns at typ (missed) | top, whole circuit, SAR acting, code 22 |
+| function | at least 1.7 ns | -5.14 to -6.14 ns (missed) | top at the five corners |
+| cal_cycles: reset release to CAL_DONE | at most 40 | 33.76 cycles at every corner | top |
+| power: all supplies, calibrated | at most 12 mW | 4.26 mW at typ | top |
+| gd_linearity | at most 80 ps | 7784 ps at typ, worst 11877 ps at slow_cold (missed) | filt |
+| gd_swing | at least 2.0 ns | -8.46 ns at typ, -6.00 to -11.02 ns (missed) | filt |
+| mag_ripple | at most 3 dB | 22.7 dB at typ, worst 29.6 dB at slow_cold (missed) | filt |
+| cal_accuracy: replica Gm/C against target | at most 4 % | 1.22 % at typ, 2.00 % at slow_cold, 0.64 % at slow_hot; 6.10 and 9.36 % at fast_cold and fast_hot, at code 0 (missed) | cal |
+| cal_accuracy_mc | at most 4 % | 0.20 to 6.05 %, 5 of 20 samples over (missed) | cal, 20 samples |
 | cmp_offset: sigma of 30 samples | at most 2 mV | 1.13 mV | cmp |
-| envelope_delay | at most 150 ps | 127.8 ps at typ, worst 1250 ps at slow_cold (missed) | env |
-| stability: output 100 to 150 ns after a step | at most 1 % | 5.35 % at typ, worst 7.25 % (missed) | stab |
+| envelope_delay | at most 150 ps | 124.7 ps at typ, worst 393.0 ps at slow_cold (missed) | env |
+| stability: output 100 to 150 ns after a step | at most 1 % | 5.35 % at typ, worst 5.89 % at slow_cold (missed) | stab |
 | startup: reference 1 us after the ramp | at most 2 % | 0.040 % worst (slow_hot) | start |
-| vref_stability: phase margin | at least 60 deg | 65.0 deg worst (fast_cold) | vref |
+| vref_stability: phase margin | at least 60 deg | 65.1 deg worst (fast_cold) | vref |
+| vtl_loop_pm (own row) | at least 60 deg | 77.8 deg worst (slow_cold) | vtl_loop |
+| idac_loop_pm (own row) | at least 60 deg | 66.0 deg worst (slow_hot) | idac_loop |
+| allpass4: ap4_f0 | within 3 % | -61.8 to -66.3 % (missed) | ap4_ac, ap4 extracted, `signoff run signoff/allpass4.toml` |
 
-The model, the logic's bench and reset test, the stock flow, the drawn ap4 and the planted faults
-are not built yet (`signoff/pending`).
+ap4 is clean in DRC and matched in LVS (`signoff/allpass4.toml`), 25887 um2. The crossing runs
+are in doc/crossings.rst. The model, the logic's bench and reset test, the stock flow and the
+model and logic faults are not built yet (`signoff/pending`).
 
 ## Use
 
