@@ -48,14 +48,7 @@ Vclk clk_s 0 pulse(0 {{vddd}} {t_clock} 200p 200p {high} {period})
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {t_release} 0 {t_edge} {{vddd}})
 Rrst rst_s rst_n 50
-.model to_logic adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=20p fall_delay=20p
-.model to_pins dac_bridge out_low=0 out_high={{vddd}} t_rise=100p t_fall=100p
-* The logic's outputs follow the clock by a flop's clock-to-output, 0.19 to 0.36 ns in the
-* kit's typical library. d_cosim's default of 1 ns moved the steering after phi1.
-.model sar d_cosim simulation="ivlng" delay=0.3n sim_args=["$ROOT/build/rtl/cal_sar_cosim"]
-Ain [clk rst_n cmp_out] [dclk drst dcmp] to_logic
-Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] sar
-Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [d5 d4 d3 d2 d1 d0 cal_en cal_done settle sel_p sel_n chop strobe] to_pins
+{logic}
 * The run stops about 7 ns after CAL_DONE, through a copy of it delayed by an RC, so the
 * idle cycles after the search cost nothing. t_stop only bounds a search that never ends.
 Rdone cal_done done_late 10k
@@ -111,6 +104,13 @@ Vstrobe strobe 0 0
 {codes}"""
 
 
+def logic():
+    """The logic's bridges and its d_cosim model, as the whole-circuit deck places them."""
+    text = (spice.ROOT / "benches" / "top.sp").read_text()
+    start = text.index("* CALIBRATION LOGIC\n") + len("* CALIBRATION LOGIC\n")
+    return text[start:text.index("\n\n", start)]
+
+
 def code_sources(code):
     """The six DAC pins held at CODE, most significant first."""
     return "".join(f"Vd{i} d{i} 0 {{vddd}}\n" if code >> i & 1 else f"Vd{i} d{i} 0 0\n"
@@ -129,10 +129,10 @@ def run_loop(devices, name, nodes=("xdut.xloop.p", "xdut.xloop.n", "xdut.xloop.x
     """
     t_stop = T_RELEASE + CAL_CYCLES_MAX * T_CLOCK
     body = devices + LOGIC.format(
-        t_clock=T_CLOCK_START, high=T_CLOCK / 2 - 200e-12, period=T_CLOCK,
+        logic=logic(), t_clock=T_CLOCK_START, high=T_CLOCK / 2 - 200e-12, period=T_CLOCK,
         t_release=T_RELEASE, t_edge=T_RELEASE + 200e-12, t_step=t_stop / 50, t_stop=t_stop,
         done_level=DONE_STOP_V, p=nodes[0], n=nodes[1], vcm=nodes[2])
-    figures = spice.run(name, body, expect=("cal_cycles", "cal_code"), stop_figure="t_end")
+    figures = spice.run_shared(name, body, expect=("cal_cycles", "cal_code"), stop_figure="t_end")
     if details is not None:
         details.update(figures)
     code = int(round(figures["cal_code"]))

@@ -1,9 +1,13 @@
 """ngspice runs for the command benches, inside the folder that signoff gives each run."""
 
+import fcntl
+import hashlib
+import json
 import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import time
 
@@ -145,6 +149,71 @@ def run(name, body, expect=(), title=None, stop_figure=None):
     missing = [key for key in expect if key.lower() not in figures]
     if missing:
         raise SimulationError(f"{deck}: no figure {', '.join(missing)} (see {log.name})")
+    return figures
+
+
+def uncommented(text):
+    """TEXT without its comment lines, which ngspice ignores (signoff titles each copy by bench)."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+def run_key(body):
+    """Digest of everything that ngspice reads for a deck of BODY in this run's setting."""
+    digest = hashlib.sha256()
+    sources = [pathlib.Path(setting("SIGNOFF_HEADER")), pathlib.Path(setting("SIGNOFF_NETLIST")), stdcells(),
+               pathlib.Path(setting("SPICE_USERINIT_DIR")) / ".spiceinit"]
+    for path in sources:
+        digest.update(uncommented(path.read_text(errors="replace")).encode())
+        digest.update(b"\0")
+    digest.update(body.encode())
+    if "cal_sar_cosim" in body:
+        digest.update(b"\0")
+        digest.update(COSIM.read_bytes())
+    return digest.hexdigest()
+
+
+def shared_folder():
+    """Where the benches of one signoff run share their runs: beside its spec folder, which every
+    run of signoff empties first, so nothing is shared from an earlier run. None outside signoff's
+    layout (OUT/spec/BENCH/CORNER)."""
+    where = folder().resolve()
+    if where.parents[1].name != "spec":
+        return None
+    return where.parents[2] / "shared_runs"
+
+
+def run_shared(name, body, expect=(), title=None, stop_figure=None):
+    """run(), shared by the benches that need the same deck at the same corner and sample.
+
+    The calibration transient is the same in every command bench, so the first bench of a signoff
+    run to need it runs it and the others wait for its figures. The key covers the whole text that
+    ngspice reads, so only an identical run is shared. A bench that takes the figures gets a copy
+    of the deck and log, and NAME.shared names the run that made them.
+    """
+    shared = shared_folder()
+    if shared is None:
+        return run(name, body, expect, title, stop_figure)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = run_key((title or "") + "\0" + body)
+    result = shared / f"{key}.json"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            record = json.loads(result.read_text())
+            where = folder()
+            origin = pathlib.Path(record["folder"])
+            for suffix in (".sp", ".log", ".err"):
+                source = origin / f"{record['name']}{suffix}"
+                if source.exists():
+                    shutil.copyfile(source, where / f"{name}{suffix}")
+            (where / f"{name}.shared").write_text(f"run as {record['name']} in {origin}\n")
+            figures = record["figures"]
+        else:
+            figures = run(name, body, expect, title, stop_figure)
+            result.write_text(json.dumps({"folder": str(folder()), "name": name, "figures": figures}))
+    missing = [key for key in expect if key.lower() not in figures]
+    if missing:
+        raise SimulationError(f"{name}: no figure {', '.join(missing)} in the shared run")
     return figures
 
 

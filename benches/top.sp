@@ -24,6 +24,7 @@ Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {tramp+trst} 0 {tramp+trst+200p} {vddd})
 Rrst rst_s rst_n 50
 
+* The command benches take the block below, up to its blank line, from this deck.
 * CALIBRATION LOGIC
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p
 .model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p

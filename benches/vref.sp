@@ -7,6 +7,8 @@ vref
 * conductance 2.25 f Csc beside it.
 
 .param vcmv=0.42 csc=0.6116p fsc=25meg
+* output resistance that leaves a thousandth of the SC resistor
+.csparam rout_max={0.001/(fsc*csc)}
 
 * SUPPLY, COMMON MODE AND LOAD
 vdd vdd 0 {vdd}
@@ -121,5 +123,6 @@ let ugfm = $ugfw/1e6
 echo "pm_deg = $pmw"
 echo "ugf_mhz = $&ugfm"
 echo "rout_ohm = $routw"
+echo "rout_max_ohm = $&rout_max"
 .endc
 .end

@@ -7,6 +7,9 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+from spice import FIGURE  # noqa: E402
+
 CORNERS = ["typ", "ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs", "sf", "fs"]
 
 BLOCKS = {
@@ -24,7 +27,8 @@ BLOCKS = {
 }
 
 # TARGETS
-# (figure, kind, limit). Kind row takes signoff's own verdict on the locked row named in limit.
+# (figure, kind, limit). Kind row takes signoff's own verdict on the locked row named in limit,
+# and kind max_figure holds the figure under another figure of the same run.
 TARGETS = {
     "cells": [
         ("code", "none", None),
@@ -75,7 +79,8 @@ TARGETS = {
     ],
     "vref": [
         ("pm_deg", "row", "vref_stability"),
-        ("rout_ohm", "max", 65.4),
+        ("rout_ohm", "max_figure", "rout_max_ohm"),
+        ("rout_max_ohm", "none", None),
     ],
     "clkgen_seq": [
         ("gap_rise_ps", "above", 0),
@@ -98,8 +103,6 @@ TARGETS = {
     ],
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 ROW = re.compile(r"^row (\w+), ([^:]+): .* at (\S+)$")
 BEGIN = ".. begin generated tables"
 END = ".. end generated tables"
@@ -154,6 +157,11 @@ def judge(run, figure, kind, limit):
         if verdict is None:
             return f"{shown} (no verdict)", False
         return shown, verdict.startswith("met")
+    if kind == "max_figure":
+        bound = run["figures"].get(limit)
+        if bound is None or math.isnan(bound):
+            return f"{shown} (no {limit})", False
+        return shown, value <= bound
     passed = {
         "max": value <= limit,
         "min": value >= limit,
@@ -168,6 +176,8 @@ def target_text(kind, limit):
         return "recorded"
     if kind == "row":
         return f"row {limit}"
+    if kind == "max_figure":
+        return f"at most {limit}"
     words = {"max": "at most", "min": "at least", "above": "above", "abs": "within +/-"}[kind]
     return f"{words} {limit:g}".replace("+/- ", "+/-")
 

@@ -141,6 +141,27 @@ target. The span needed from fast_hot to slow_cold (about 61 codes at the presen
 each end) does not fit in 64 codes with an LSB under 1.2 % of Gm, which is open as
 ``dac_span_margin``.
 
+The untrimmed column gives the span that the DAC must cover. The replica's Gm at code 32 lies
+between 0.819 (slow_cold) and 1.490 (fast_hot) times its target, a ratio of 1.82, and with 6 codes
+kept free at each end those two targets must sit 51 codes apart. That needs an average step of
+1.18 % of Gm, so even a DAC with exactly equal steps in Gm would meet the 1.2 % limit with 0.02 %
+to spare and none for mismatch or for the corners moving its segment boundaries. Our segmented DAC
+has its largest step about 1.2 times its average (unit bench), so at a 1.2 % LSB its 63 steps cover
+a ratio of about 1.87, against the 2.1 that the spread and the two margins need. Most of the
+spread comes from the passives. The kit moves
+rppd (234, 260 and 286 ohm a square at bcs, typ and wcs) and cap_cmim by about 10 % each, in the
+same direction of speed, and the constant-gm bias gives a gm in proportion to 1/R while the target
+is in proportion to C. That alone asks for a ratio of 1.49 between fast and slow; the remaining
+1.22 is the unit's gm against the bias device's over process, supply and temperature. Three ways
+out were weighed and none is taken yet:
+
+- A bias whose gm follows the MIM (a switched-capacitor resistor in the constant-gm cell) removes
+  the 1.49, but it has no DC operating point, so every AC bench of the filter would need a stand-in
+  for it, and its 25 MHz ripple reaches every transconductor.
+- A reference loop that holds one unit's gm, rather than a bias device's, against the resistor
+  takes out part of the 1.22 only.
+- A seventh bit or a coarse range bit, which the specification's 6-bit DAC rules out.
+
 Every search took 33.76 cycles. The transient stops about 7 ns after CAL_DONE and is bounded at
 40.5 cycles, so that a search within the row's 40 cycles still gives a figure. It took 150 to
 175 s of CPU on a loaded machine, against the 2 minutes of the plan.

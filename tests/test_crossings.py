@@ -73,3 +73,12 @@ def test_runs_without_their_job_count_fail(tmp_path):
     (tmp_path / "jobs").write_text("two\n")
     with pytest.raises(tables.RunError, match="jobs"):
         tables.generate(tmp_path)
+
+
+def test_limit_from_another_figure():
+    run = {"figures": {"rout_ohm": 80.5, "rout_max_ohm": 65.4}, "rows": {}}
+    assert tables.judge(run, "rout_ohm", "max_figure", "rout_max_ohm") == ("80.5", False)
+    run["figures"]["rout_ohm"] = 40.0
+    assert tables.judge(run, "rout_ohm", "max_figure", "rout_max_ohm") == ("40", True)
+    del run["figures"]["rout_max_ohm"]
+    assert tables.judge(run, "rout_ohm", "max_figure", "rout_max_ohm")[1] is False
