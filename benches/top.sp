@@ -48,9 +48,12 @@ Rsig sig in 100
 * and moves the envelope delays by hundreds of picoseconds. Triangle pulses on a dummy node put
 * a breakpoint every 25 ps over the 0.6 GHz burst (steps of 10 ps or less) and every 100 ps over
 * the 0.15 GHz one, the same share of a period. step_scale=0.5 halves both for the step check.
+* The bound runs from 25 ns before each envelope's peak to 35 ns after it, which holds both
+* peaks, the filter's delay and the envelope's averaging window; over the whole 120 ns burst
+* the delays were the same within 0.2 ps at typ and the run took longer.
 .param step_scale=1 per1={200p*step_scale} per2={50p*step_scale}
-Vbrk1 brk1 0 pulse(0 1 {tb1-60n} {per1/2-0.5p} {per1/2-0.5p} 1p {per1} {floor(120n/per1)})
-Vbrk2 brk2 0 pulse(0 1 {tb2-60n} {per2/2-0.5p} {per2/2-0.5p} 1p {per2} {floor(120n/per2)})
+Vbrk1 brk1 0 pulse(0 1 {tb1-25n} {per1/2-0.5p} {per1/2-0.5p} 1p {per1} {floor(60n/per1)})
+Vbrk2 brk2 0 pulse(0 1 {tb2-25n} {per2/2-0.5p} {per2/2-0.5p} 1p {per2} {floor(60n/per2)})
 Rbrk1 brk1 0 1meg
 Rbrk2 brk2 0 1meg
 

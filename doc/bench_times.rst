@@ -53,6 +53,13 @@ about 36 minutes a corner in the CI run.
 
 Every command bench starts with the calibration transient of the loop deck, which takes 140 to
 167 s of CPU at typ and slow_cold (``cal`` with ``--samples 0``), against the plan's 2 minutes.
+Within one signoff run the benches now share that transient (``spice.run_shared``). The first
+bench to need it at a corner and sample runs it, and the others wait for its figures and copy its
+deck and log into their own folders beside a ``.shared`` file that names the run. The key is a
+digest of every text that ngspice reads (header, cells, kit cells, init file, deck and the logic's
+image), comments aside, so only identical runs are shared, and nothing is kept from one signoff
+run to the next. cal, filt, env, stab and slope's nominal code then need one transient a corner
+and sample instead of five, and filt's ten samples take the first ten of cal's twenty.
 The top bench took about 5 minutes a corner before its bursts were bounded in step, and about
 16 minutes after.
 

@@ -64,6 +64,12 @@ Revised cells
   slower bridge edges, xtrtol=5 and a 0.4 ns logic delay (runs of top to 2.6 us at fast_cold),
   and not with ngspice's default trtol for the XSPICE devices, which top now keeps. The loop
   deck keeps xtrtol=7, because its transient passes at every corner and takes half the time.
+  A clock without breakpoints (a tanh of a sine with the same edge rate) did not help: with
+  xtrtol=7 top stopped with the same 1.25e-20 s step at 2.33 us at typ and 2.25 us at fast_cold,
+  between clock edges, so the collapse follows the logic's events rather than the clock's
+  breakpoints (scratch copies of top, not kept). At the default trtol the whole circuit's run up
+  to CAL_DONE takes 1056 s of CPU at typ on a loaded machine (top stopped at 3.46 us), about
+  three fifths of the bench.
 - **Burst steps in the top bench.** Gear at the steps that error control takes moved the envelope
   delays by hundreds of picoseconds. In a one-off run of the env tone on the provisional cells
   (typ, code 32, a scratch deck that was not kept) the envelope delay read 23.7 ps from the AC
@@ -72,7 +78,11 @@ Revised cells
   128.30 ps at 10 ps with ``--at step_scale=0.5``). ngspice has no step limit for part of a run, so
   top puts breakpoints every 25 ps over the 0.6 GHz burst and every 100 ps over the 0.15 GHz
   one with triangle pulses on a dummy node. Each breakpoint restarts the step at a tenth of the
-  gap, so the run takes about 16 minutes at typ instead of 5.
+  gap, so the run takes about 16 minutes at typ instead of 5. The breakpoints now cover 25 ns
+  before to 35 ns after each envelope's peak instead of the whole 120 ns. In top at typ
+  (schematic, code 22) that cut the saved points from 69410 to 43989 and moved the two delays by
+  0.15 and 0.17 ps. Doubling the spacing over the whole burst instead (``--at step_scale=2``)
+  moved the 0.15 GHz delay by 17 ps, more than the 10 ps allowed, so the spacing stays.
 - **Input coupling.** 2 pF into 50 kohm drooped the step response by 14 %. The coupled node is
   now biased by back-to-back PMOS pseudo-resistors (22 Gohm at ff, 85 C in an operating point of
   the pair with 50 mV across it), far over the 15 us that the step row needs, and is held at vcm
