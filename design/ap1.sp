@@ -2,30 +2,31 @@
 .subckt ap1 in out vbp vtl vdd vss
 
 * RAIL
-Xrail vbp h vdd vss rail units=63.77
+Xrail vbp h vdd vss rail units=64.06
 
 * INPUT HIGH-PASS
-* C_hp = C/2. X's diode sets the corner at G_B/C, counting Gm1's gate load at X.
-XChp in x cap_cmim w=12.84u l=12.84u
-Xgx x x h vss gm_neg k=1.97
+* C_hp also loads the cell before, so synth/size_cells.py sizes it with the whole chain.
+XChp in x cap_cmim w=17.842u l=17.842u
+Xgx x x h vss gm_neg k=2.159
 Cw_x x vss 7f
 
 * RESONATOR
-* C = 0.5 pF at A and B, less the device capacitance counted at each node.
-Xgm1 x a h vss gm_neg k=8.14
-XCa a vss cap_cmim w=13.421u l=13.421u
-Xgqa a a h vss gm_neg k=0.6397
-Xgm2 a b h vtl vss gm_pos k=3.66
-XCb b vss cap_cmim w=17.872u l=17.872u
-Xgqb b b h vss gm_neg k=2.75
-Xgm3 b a h vss gm_neg k=3.65
+* The units' own capacitance is most of A and B, so the MIM sits near its 50 fF floor.
+Xgm1 x a h vss gm_neg k=16.91
+XCa a vss cap_cmim w=5.707u l=5.707u
+Xgqa a a h vss gm_neg k=0.05879
+Xgm2 a b h vtl vss gm_pos k=0.6614
+XCb b vss cap_cmim w=5.750u l=5.750u
+Xgqb b b h vss gm_neg k=0.2674
+Xgm3 b a h vss gm_neg k=3.249
 Cw_a a vss 11f
 Cw_b b vss 9f
 
 * OUTPUT SUM
-* out = -(in + 2a) into a diode that makes up the output conductance G_L.
-Xgl0 in out h vss gm_neg k=6
-Xgl1 a out h vss gm_neg k=12
-Xgld out out h vss gm_neg k=5.2
+* out = -(in + 2a) into a diode. Gm1 gives A more gain than the section needs, so the A leg
+* is smaller than twice the input leg.
+Xgl0 in out h vss gm_neg k=14.91
+Xgl1 a out h vss gm_neg k=6.306
+Xgld out out h vss gm_neg k=15.96
 Cw_out out vss 11f
 .ends ap1

@@ -2,30 +2,31 @@
 .subckt ap2 in out vbp vtl vdd vss
 
 * RAIL
-Xrail vbp h vdd vss rail units=80.5
+Xrail vbp h vdd vss rail units=67.36
 
 * INPUT HIGH-PASS
-* C_hp = C/2. X's diode sets the corner at G_B/C, counting Gm1's gate load at X.
-XChp in x cap_cmim w=12.84u l=12.84u
-Xgx x x h vss gm_neg k=1.57
+* C_hp also loads the cell before, so synth/size_cells.py sizes it with the whole chain.
+XChp in x cap_cmim w=16.032u l=16.032u
+Xgx x x h vss gm_neg k=2.757
 Cw_x x vss 7f
 
 * RESONATOR
-* C = 0.5 pF at A and B, less the device capacitance counted at each node.
-Xgm1 x a h vss gm_neg k=6.51
-XCa a vss cap_cmim w=13.002u l=13.002u
-Xgqa a a h vss gm_neg k=1.798
-Xgm2 a b h vtl vss gm_pos k=6.11
-XCb b vss cap_cmim w=18.092u l=18.092u
-Xgqb b b h vss gm_neg k=2.22
-Xgm3 b a h vss gm_neg k=6.1
+* The units' own capacitance is most of A and B, so the MIM sits near its 50 fF floor.
+Xgm1 x a h vss gm_neg k=14.42
+XCa a vss cap_cmim w=5.754u l=5.754u
+Xgqa a a h vss gm_neg k=0.05083
+Xgm2 a b h vtl vss gm_pos k=1.506
+XCb b vss cap_cmim w=5.774u l=5.774u
+Xgqb b b h vss gm_neg k=0.159
+Xgm3 b a h vss gm_neg k=4.785
 Cw_a a vss 11f
 Cw_b b vss 9f
 
 * OUTPUT SUM
-* out = -(in + 2a) into a diode that makes up the output conductance G_L.
-Xgl0 in out h vss gm_neg k=6
-Xgl1 a out h vss gm_neg k=12
-Xgld out out h vss gm_neg k=5.2
+* out = -(in + 2a) into a diode. Gm1 gives A more gain than the section needs, so the A leg
+* is smaller than twice the input leg.
+Xgl0 in out h vss gm_neg k=14.12
+Xgl1 a out h vss gm_neg k=6.592
+Xgld out out h vss gm_neg k=14.85
 Cw_out out vss 11f
 .ends ap2

@@ -2,30 +2,31 @@
 .subckt ap3 in out vbp vtl vdd vss
 
 * RAIL
-Xrail vbp h vdd vss rail units=99.47
+Xrail vbp h vdd vss rail units=91.48
 
 * INPUT HIGH-PASS
-* C_hp = C/2. X's diode sets the corner at G_B/C, counting Gm1's gate load at X.
-XChp in x cap_cmim w=12.84u l=12.84u
-Xgx x x h vss gm_neg k=1.33
+* C_hp also loads the cell before, so synth/size_cells.py sizes it with the whole chain.
+XChp in x cap_cmim w=14.934u l=14.934u
+Xgx x x h vss gm_neg k=4.012
 Cw_x x vss 7f
 
 * RESONATOR
-* C = 0.5 pF at A and B, less the device capacitance counted at each node.
-Xgm1 x a h vss gm_neg k=5.51
-XCa a vss cap_cmim w=11.789u l=11.789u
-Xgqa a a h vss gm_neg k=5.67
-Xgm2 a b h vtl vss gm_pos k=8.37
-XCb b vss cap_cmim w=17.704u l=17.704u
-Xgqb b b h vss gm_neg k=1.84
-Xgm3 b a h vss gm_neg k=8.35
+* The units' own capacitance is most of A and B, so the MIM sits near its 50 fF floor.
+Xgm1 x a h vss gm_neg k=9.913
+XCa a vss cap_cmim w=5.719u l=5.719u
+Xgqa a a h vss gm_neg k=0.05027
+Xgm2 a b h vtl vss gm_pos k=5.816
+XCb b vss cap_cmim w=5.722u l=5.722u
+Xgqb b b h vss gm_neg k=0.05451
+Xgm3 b a h vss gm_neg k=11.39
 Cw_a a vss 11f
 Cw_b b vss 9f
 
 * OUTPUT SUM
-* out = -(in + 2a) into a diode that makes up the output conductance G_L.
-Xgl0 in out h vss gm_neg k=6
-Xgl1 a out h vss gm_neg k=12
-Xgld out out h vss gm_neg k=5.2
+* out = -(in + 2a) into a diode. Gm1 gives A more gain than the section needs, so the A leg
+* is smaller than twice the input leg.
+Xgl0 in out h vss gm_neg k=9.569
+Xgl1 a out h vss gm_neg k=6.909
+Xgld out out h vss gm_neg k=12.36
 Cw_out out vss 11f
 .ends ap3

@@ -2,26 +2,27 @@
 .subckt ap4 in out vbp vtl vdd vss
 
 * RAIL
-Xrail vbp h vdd vss rail units=98.72
+Xrail vbp h vdd vss rail units=78.7
 
 * INPUT HIGH-PASS
-* C_hp = C/2. X's diode sets the corner at G_B/C, counting Gm1's gate load at X.
-XChp in x cap_cmim w=12.84u l=12.84u
-Xgx x x h vss gm_neg k=1.3
+* C_hp also loads the cell before, so synth/size_cells.py sizes it with the whole chain.
+XChp in x cap_cmim w=14.092u l=14.092u
+Xgx x x h vss gm_neg k=3.638
 
 * RESONATOR
-* C = 0.5 pF at A and B, less the device capacitance counted at each node.
-Xgm1 x a h vss gm_neg k=5.38
-XCa a vss cap_cmim w=12.510u l=12.510u
-Xgqa a a h vss gm_neg k=2.538
-Xgm2 a b h vtl vss gm_pos k=8.72
-XCb b vss cap_cmim w=19.489u l=19.489u
-Xgqb b b h vss gm_neg k=1.79
-Xgm3 b a h vss gm_neg k=8.7
+* The units' own capacitance is most of A and B, so the MIM sits near its 50 fF floor.
+Xgm1 x a h vss gm_neg k=16.87
+XCa a vss cap_cmim w=5.832u l=5.832u
+Xgqa a a h vss gm_neg k=0.0501
+Xgm2 a b h vtl vss gm_pos k=3.87
+XCb b vss cap_cmim w=5.822u l=5.822u
+Xgqb b b h vss gm_neg k=0.2107
+Xgm3 b a h vss gm_neg k=6.71
 
 * OUTPUT SUM
-* out = -(in + 2a) into a diode that makes up the output conductance G_L.
-Xgl0 in out h vss gm_neg k=6
-Xgl1 a out h vss gm_neg k=12
-Xgld out out h vss gm_neg k=5.2
+* out = -(in + 2a) into a diode. Gm1 gives A more gain than the section needs, so the A leg
+* is smaller than twice the input leg.
+Xgl0 in out h vss gm_neg k=11.23
+Xgl1 a out h vss gm_neg k=6.403
+Xgld out out h vss gm_neg k=8.827
 .ends ap4

@@ -2,7 +2,7 @@
 .param ntrim={max(1,floor(2*k+0.5))}
 .param wtrim={ntrim*floor(5.4u*k/ntrim/10n+0.5)*10n}
 .param nlead={max(1,floor(k+0.5))}
-.param wlead={nlead*floor(5.2u*k/nlead/10n+0.5)*10n}
+.param wlead={nlead*floor(3.27u*k/nlead/10n+0.5)*10n}
 
 * FIRST STAGE AND LOAD
 * Both are gm_neg units at the same current density, so the stage gain is the size
@@ -23,7 +23,7 @@ XS2 t out vh vss gm_neg k={k}
 * LEAD
 * Gate capacitance from in to out, two devices in series through m, which is held at the
 * rail through a resistor. Both lag and lead scale as MOS capacitance over gm, but the
-* lead is a pure capacitance and the lag a pole near 1.2 GHz, so the two only cancel at
+* lead is a pure capacitance and the lag a pole near 2 GHz, so the two only cancel at
 * one gm scale (see the bench note).
 XC1 in m in vss sg13_lv_nmos w={wlead} l=1u ng={nlead}  ; lead set for zero phase at typ
 XC2 out m out vss sg13_lv_nmos w={wlead} l=1u ng={nlead}

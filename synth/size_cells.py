@@ -15,6 +15,14 @@ The fit moves every element that the cell's equations tie together (Gm1 with
 the damping diodes, the high-pass diode with the MIM at B, the output sum with
 its diode), so a cell stays an all-pass section at its calibrated code. Cells
 are fitted from the last to the first, because each is loaded by the next.
+
+Each cell's C_hp and output-sum leg load the cell before it, and a cell fitted
+alone takes as much C_hp as its bound allows, so the first cells end far from
+their sections. A second fit therefore moves the elements of all four cells
+together, against the product of the ideal sections (with a free gain and a
+pure delay) and against its group delay across the band, with inbuf and outbuf
+in place.
+
 The numbers of design/ap1.sp to ap4.sp (k multiples, MIM sides and the rail's
 unit count) are rewritten in place.
 """
@@ -42,10 +50,21 @@ BLOCKS = ["gm_neg", "rail", "gm_pos", "vtlgen", "bias", "idac"]
 FREQ = np.linspace(0.05e9, 0.9e9, 86)
 FIT_BAND = (0.1e9, 0.75e9)
 GM_TARGET = 0.25e-3        # gm_pos unit at the calibrated code, typ (C = 0.5 pF)
-WIRE = 5e-15
+WIRE = 5e-15               # node estimate where a cell's schematic gives none
 LOAD = 150e-15
 K_REF = 4                  # units measured at this multiple, so finger rounding is small
 MIM_MIN = 0.05e-12
+BAND = (0.15e9, 0.6e9)
+
+# FIT BOUNDS
+LOWER = {"k1": 0.3, "kx": 0.1, "kqa": 0.05, "kqb": 0.05, "k2": 0.3, "k3": 0.3, "c_a": MIM_MIN, "c_b": MIM_MIN,
+         "kl0": 1.0, "kl1": 1.0, "kld": 1.0, "c_hp": 0.05e-12}
+UPPER = {"k1": 60, "kx": 30, "kqa": 30, "kqb": 30, "k2": 60, "k3": 60, "c_a": 1.2e-12, "c_b": 1.2e-12,
+         "kl0": 12, "kl1": 60, "kld": 40, "c_hp": 0.5e-12}
+# The chain fit may go past the output sum's bounds. Its start must still come from cells fitted
+# within them, because the output legs' gates load the cell before, and cells fitted alone up to
+# kl0 = 40 take all of it and leave the chain fit at 75 ps instead of 29 ps (unit model, typ).
+CHAIN_UPPER = {"kl0": 40, "kl1": 120, "kld": 120}
 
 
 # UNIT MEASUREMENT
@@ -156,7 +175,22 @@ def mim_side(c_ff):
     return (-0.2 + math.sqrt(0.04 + 6.0 * c_ff)) / 3.0
 
 
-def cell_network(p, units, f, load):
+def wire_estimates(name):
+    """Estimated wire capacitance at x, a, b and out, as the cell's schematic gives it.
+
+    A drawn cell carries none (its extraction does), so its nodes get none here either.
+    """
+    text = (ROOT / "design" / f"{name}.sp").read_text()
+    values = dict(re.findall(r"^Cw_(\w+) \w+ vss ([0-9.]+)f", text, flags=re.MULTILINE))
+    if not values:
+        return (0.0,) * 4
+    return tuple(float(values.get(node, 0.0)) * 1e-15 for node in ("x", "a", "b", "out"))
+
+
+WIRES = [(WIRE,) * 4] * 4
+
+
+def cell_network(p, units, f, load, wire=(WIRE,) * 4):
     """OUT/IN of one cell and its input admittance; load is the admittance at OUT."""
     w = 2 * np.pi * f
     neg, pos = units["neg"], units["pos"]
@@ -186,7 +220,7 @@ def cell_network(p, units, f, load):
     two_port(p["kl1"], neg, a, o)
     y[:, o, o] += p["kld"] * diode(neg) + load
     for node in (x, a, b, o):
-        y[:, node, node] += 1j * w * WIRE
+        y[:, node, node] += 1j * w * wire[node]
     v = np.linalg.solve(y, rhs[..., None])[..., 0]
     y_in = y_hp * (1 - v[:, x]) + p["kl0"] * (neg[0] + neg[1] * v[:, o])
     return v[:, o], y_in
@@ -205,7 +239,12 @@ def unpack(x):
     return dict(zip(NAMES, np.exp(x)))
 
 
-def fit_cell(f0, q, units, load, k_l0, cap=0.5e-12):
+def log_bounds(upper=None):
+    upper = dict(UPPER, **(upper or {}))
+    return np.log([LOWER[name] for name in NAMES]), np.log([upper[name] for name in NAMES])
+
+
+def fit_cell(f0, q, units, load, k_l0, wire, cap=0.5e-12):
     """Element values of one cell whose in-place OUT/IN is the ideal section."""
     neg_gm = abs(units["neg"][2][0])
     pos_gm = abs(units["pos"][2][0])
@@ -229,12 +268,11 @@ def fit_cell(f0, q, units, load, k_l0, cap=0.5e-12):
     band_units = {name: y[:, inside] for name, y in units.items()}
 
     def residual(x):
-        h, _ = cell_network(unpack(x), band_units, f, load[inside])
+        h, _ = cell_network(unpack(x), band_units, f, load[inside], wire)
         error = h / target - 1
         return np.concatenate([error.real, error.imag])
 
-    lower = np.log([0.3, 0.1, 0.05, 0.05, 0.3, 0.3, MIM_MIN, MIM_MIN, 1.0, 1.0, 1.0, 0.05e-12])
-    upper = np.log([60, 30, 30, 30, 60, 60, 1.2e-12, 1.2e-12, 12, 60, 40, 0.5e-12])
+    lower, upper = log_bounds()
     best = None
     for start in starts:
         x0 = np.clip(np.log([start[name] for name in NAMES]), lower + 1e-9, upper - 1e-9)
@@ -242,7 +280,7 @@ def fit_cell(f0, q, units, load, k_l0, cap=0.5e-12):
         if best is None or solution.cost < best.cost:
             best = solution
     p = unpack(best.x)
-    h_full, y_in = cell_network(p, units, FREQ, load)
+    h_full, y_in = cell_network(p, units, FREQ, load, wire)
     error = np.abs(h_full[inside] / target - 1)
     return p, y_in, float(np.max(error))
 
@@ -260,7 +298,7 @@ def size_all(units, f0s, qs, k_l0):
     load = outbuf_in
     fitted = [None] * 4
     for i in reversed(range(4)):
-        p, y_in, worst = fit_cell(f0s[i], qs[i], units, load, k_l0)
+        p, y_in, worst = fit_cell(f0s[i], qs[i], units, load, k_l0, WIRES[i])
         fitted[i] = (p, worst)
         load = y_in
     return fitted
@@ -275,13 +313,59 @@ def chain(fitted, units):
     h_out = -12 * neg[2] / load_out
     load = 12 * neg[0] + 12 * neg[1] * h_out
     cells = []
-    for p, _ in reversed(fitted):
-        h, y_in = cell_network(p, units, FREQ, load)
+    for i in reversed(range(4)):
+        h, y_in = cell_network(fitted[i][0], units, FREQ, load, WIRES[i])
         cells.insert(0, h)
         load = y_in
     load_in = 12 * diode(neg) + 12 * neg[3] + load + 1j * w * 10e-15
     h_in = -12 * neg[2] / load_in
     return h_in * np.prod(cells, axis=0) * h_out
+
+
+def chain_fit(fitted, units, f0s, qs, max_nfev=3000):
+    """All four cells moved together, so that the chain matches the ideal sections' product."""
+    ideal = np.prod([allpass(FREQ, f0, q) for f0, q in zip(f0s, qs)], axis=0)
+    inside = (FREQ >= FIT_BAND[0]) & (FREQ <= FIT_BAND[1])
+    band = (FREQ >= BAND[0] * (1 - 1e-9)) & (FREQ <= BAND[1] * (1 + 1e-9))
+    # group delay error in ns, weighted as much as the complex error over the whole fit band
+    delay_weight = math.sqrt(np.count_nonzero(inside) / np.count_nonzero(band)) / 1e-9
+
+    def cells_of(x):
+        return [(unpack(x[12 * i:12 * i + 12]), 0.0) for i in range(4)]
+
+    def residual(x, weight):
+        ratio = chain(cells_of(x), units) / (ideal * np.exp(x[48] - 2j * np.pi * FREQ * x[49]))
+        error = ratio[inside] - 1
+        if not weight:
+            return np.concatenate([error.real, error.imag])
+        delay = groupdelay.group_delay(FREQ, ratio)
+        return np.concatenate([error.real, error.imag, weight * delay[band]])
+
+    lower, upper = log_bounds(CHAIN_UPPER)
+    lower = np.concatenate([np.tile(lower, 4), [-1.0, -5e-9]])
+    upper = np.concatenate([np.tile(upper, 4), [1.0, 5e-9]])
+    start = chain(fitted, units) / ideal
+    delay = -np.polyfit(2 * np.pi * FREQ[inside], np.unwrap(np.angle(start[inside])), 1)[0]
+    x0 = np.concatenate([np.log([p[name] for name in NAMES]) for p, _ in fitted]
+                        + [[math.log(np.mean(np.abs(start[inside]))), delay]])
+    x0 = np.clip(x0, lower + 1e-9, upper - 1e-9)
+    # The delay term joins only once the complex fit has converged: with it from the start the
+    # fit stops near 80 ps, against under 30 ps in two steps (unit model, typ).
+    x = x0
+    for weight in (0.0, delay_weight):
+        x = least_squares(residual, x, bounds=(lower, upper), max_nfev=max_nfev, x_scale="jac", args=(weight,)).x
+    cells = cells_of(x)
+    return [(p, in_place_error(cells, units, i, f0s[i], qs[i])) for i, (p, _) in enumerate(cells)]
+
+
+def in_place_error(cells, units, index, f0, q):
+    """Worst |H/H_ideal - 1| of one cell over the fit band, loaded by the cells after it."""
+    load = buffer_y(units, 12, FREQ)
+    for i in reversed(range(index + 1, 4)):
+        _, load = cell_network(cells[i][0], units, FREQ, load, WIRES[i])
+    h, _ = cell_network(cells[index][0], units, FREQ, load, WIRES[index])
+    inside = (FREQ >= FIT_BAND[0]) & (FREQ <= FIT_BAND[1])
+    return float(np.max(np.abs(h[inside] / allpass(FREQ[inside], f0, q) - 1)))
 
 
 # WRITING THE CELLS
@@ -295,9 +379,9 @@ def rewrite(name, p, pos_units):
         text, count = re.subn(rf"^({inst} .* k=)[0-9.]+", lambda m: f"{m.group(1)}{k:.4g}", text, flags=re.MULTILINE)
         if count != 1:
             raise RuntimeError(f"{path}: no single line for {inst}")
-    for inst, c in {"XCa": p["c_a"], "XCb": p["c_b"]}.items():
+    for inst, c in {"XCa": p["c_a"], "XCb": p["c_b"], "XChp": p["c_hp"]}.items():
         side = mim_side(c * 1e15)
-        text, count = re.subn(rf"^({inst} \S+ vss cap_cmim) w=[0-9.]+u l=[0-9.]+u",
+        text, count = re.subn(rf"^({inst} \S+ \S+ cap_cmim) w=[0-9.]+u l=[0-9.]+u",
                               lambda m: f"{m.group(1)} w={side:.3f}u l={side:.3f}u", text, flags=re.MULTILINE)
         if count != 1:
             raise RuntimeError(f"{path}: no single line for {inst}")
@@ -317,9 +401,23 @@ def main(argv=None):
                         help="rail units that one gm_pos of k = 1 draws")
     parser.add_argument("--k-l0", type=float, default=6.0,
                         help="multiple of the output sum's input leg, which sets the output's level")
+    parser.add_argument("--upper", action="append", default=[], metavar="NAME=VALUE",
+                        help="raise or lower one element's upper bound (k in units, capacitance in F)")
+    parser.add_argument("--lower", action="append", default=[], metavar="NAME=VALUE",
+                        help="move one element's lower bound")
+    parser.add_argument("--chain-upper", action="append", default=[], metavar="NAME=VALUE",
+                        help="an output-sum bound of the chain fit alone (kl0, kl1, kld)")
+    parser.add_argument("--cells-only", action="store_true", help="skip the fit of the whole chain")
     parser.add_argument("--write", action="store_true", help="rewrite design/ap1.sp to ap4.sp")
     args = parser.parse_args(argv)
+    for bounds, items in ((UPPER, args.upper), (LOWER, args.lower), (CHAIN_UPPER, args.chain_upper)):
+        for item in items:
+            name, _, value = item.partition("=")
+            if name not in bounds:
+                parser.error(f"no element {name}")
+            bounds[name] = float(value)
 
+    WIRES[:] = [wire_estimates(name) for name in CELLS]
     units, levels = measure_units(args.code, args.pos_units)
     units, scale = calibrated(units)
     print("unit measurement: " + ", ".join(f"{k} {v:.4g}" for k, v in levels.items())
@@ -329,9 +427,15 @@ def main(argv=None):
     for name, (p, worst) in zip(CELLS, fitted):
         print(f"{name}: worst |H/H_ideal - 1| {100 * worst:.2f} %, " + " ".join(
             f"{k}={v * 1e15:.1f}fF" if k.startswith("c_") else f"{k}={v:.3f}" for k, v in p.items()))
-    h = chain(fitted, units)
-    figures = groupdelay.band_figures(FREQ, h)
-    print("chain model: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
+    figures = groupdelay.band_figures(FREQ, chain(fitted, units))
+    print("chain model, cells fitted alone: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
+    if not args.cells_only:
+        fitted = chain_fit(fitted, units, f0s, qs)
+        for name, (p, worst) in zip(CELLS, fitted):
+            print(f"{name} in the chain fit: worst |H/H_ideal - 1| {100 * worst:.2f} %, " + " ".join(
+                f"{k}={v * 1e15:.1f}fF" if k.startswith("c_") else f"{k}={v:.3f}" for k, v in p.items()))
+        figures = groupdelay.band_figures(FREQ, chain(fitted, units))
+        print("chain model, chain fit: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
     if args.write:
         for name, (p, _) in zip(CELLS, fitted):
             rewrite(name, p, args.pos_units)
