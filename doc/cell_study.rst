@@ -211,11 +211,11 @@ fit has converged.
 - Each cell now misses its own section by 43 to 96 % in place, and only the chain matches the
   product. The pole set's robustness to a common Gm scale and per-cell skew was shown for the
   sections, not for this split, so it must be shown again on the chain.
-- The MIM at A and B sits at its 50 fF floor in every cell, so device capacitance is about 80 %
-  of each node against the 25 % that DR-10 allows. Calibration follows the MIM and the nodes
+- The MIM at A and B sits at its 50 fF floor in every cell, so device capacitance is 69 to 86 %
+  of node A and 41 to 79 % of node B against the 25 % that DR-10 allows. Calibration follows the MIM and the nodes
   follow the MOS corner, so w0 will move with the MOS capacitance over the corners.
 - ap4's devices change with the unit, so its drawn layout no longer matches its schematic. Its
-  extraction added 113 fF at a and 84 fF at b, which is a third of the new node capacitance.
+  extraction added 113 fF at a and 84 fF at b, a third of the new node A and two fifths of B.
 
 Transistor runs
 ---------------
@@ -249,7 +249,7 @@ with the old unit (code 32 against 21 to 22).
 - |A/IN| peaks at 4.4 to 4.6 in ap1, ap2 and ap4 (1.6 in ap3 at code 25). Both fits give Gm1
   far more gain than the section needs and take a small A leg in the output sum, because that
   leg's gate loads A. A 100 mVpp input then swings A by about 450 mVpp, far past the 60 mV that
-  keeps every device saturated. Neither fit bounds it yet.
+  keeps every device saturated. Neither fit bounds it in the committed script (see below).
 - The damping diodes of ap3 and ap4 sit at their floor of 0.05 units, which draws devices of
   0.19 um (PMOS) and 0.10 um (NMOS), under the kit's minimum width. At that size the diode does
   nothing and can be left out.
@@ -260,3 +260,22 @@ with the old unit (code 32 against 21 to 22).
 The ``unit`` bench at slow_cold with the new unit reads 1.0326 V on the rail and 107.4 mV across
 the header at code 63, and the target code is 52 (11 from the top). At typ the target code is 25
 (0.251 mS) with the rail at 0.859 V and vcm at 0.402 V.
+
+We also tried a penalty on |A/IN| above 1.5 in both fits (a scratch copy of the script, not
+kept). It holds A to 1.45 to 1.55 on transistors, but it makes Gm1 and Gm3 three times larger,
+puts 0.6 to 1.2 pF of MIM at A and raises the cells' rail units from 302 to 780 in all.
+
+=========================================  ====  =========  =========  ==========  ==========
+run (CAL_EN high, typ, schematic)          code  lin (ps)   swing      ripple      rail units
+                                                            (ns)       (dB)
+=========================================  ====  =========  =========  ==========  ==========
+committed cells                            16    58.7       2.48       1.29        302
+committed cells                            25    32.5       2.01       1.45        302
+with the penalty on |A/IN|                 16    59.7       2.47       2.25        780
+with the penalty on |A/IN|                 25    78.7       2.12       2.41        780
+=========================================  ====  =========  =========  ==========  ==========
+
+In the unit model the penalty gives 33 ps, 2.45 ns and 0.25 dB. It trades a bounded swing for
+power, ripple and linearity at the sized gm, so we did not adopt it. A bound that keeps the
+section's own |A/IN| of one will need Gm1 and the output sum sized against each other rather
+than a penalty alone.
