@@ -99,8 +99,8 @@ PMOS 0.13 um     4.8/4      2.89        62.6            -4.7             -7.6
 PMOS 0.13 um     2.4/2      none        21.7            -5.1             -7.8
 ===============  =========  ==========  ==============  ===============  ===============
 
-The 0.13 um rows use the 3.5 um and 1.75 um unit. Its lead at 5.2 um gave +2.27 deg at typ, and
-the rows at 4.9 um and below are at zero phase within 0.1 deg. A trip copy of half a unit, or a
+The 0.13 um rows use the 3.5 um and 1.75 um unit. The 0.25 um unit's present lead of 5.2 um
+gives +2.27 deg at typ, and every other row is at zero phase within 0.1 deg. A trip copy of half a unit, or a
 lead of half the length at twice the width, changed nothing that matters.
 
 - The lead costs about as much input capacitance as it gives feed-forward capacitance, half of
