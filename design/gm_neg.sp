@@ -4,7 +4,7 @@
 .param wn={ngn*floor(1.9u*k/ngn/10n+0.5)*10n}
 
 * INVERTER
-* Moderate inversion: a unit gives 0.25 mS near 7 uA and still fits 1.14 V with its header.
+* Moderate inversion: a unit gives 0.25 mS near 7.6 uA and still fits 1.14 V with its header.
 * The PMOS holds most of the gate area, so it is drawn at the minimum length, which halves the
 * unit's input capacitance against 0.25 um at the same rail voltage. The NMOS stays at 0.25 um,
 * which keeps the trip point near 0.41 V and the output conductance near 14 uS a unit.
