@@ -2,7 +2,7 @@
 .subckt ap2 in out vbp vtl vdd vss
 
 * RAIL
-Xrail vbp h vdd vss rail units=67.36
+Xrail vbp h vdd vss rail units=67.39
 
 * INPUT HIGH-PASS
 * C_hp also loads the cell before, so synth/size_cells.py sizes it with the whole chain.
@@ -14,7 +14,7 @@ Cw_x x vss 7f
 * The units' own capacitance is most of A and B, so the MIM sits near its 50 fF floor.
 Xgm1 x a h vss gm_neg k=14.42
 XCa a vss cap_cmim w=5.754u l=5.754u
-Xgqa a a h vss gm_neg k=0.05083
+Xgqa a a h vss gm_neg k=0.08
 Xgm2 a b h vtl vss gm_pos k=1.506
 XCb b vss cap_cmim w=5.774u l=5.774u
 Xgqb b b h vss gm_neg k=0.159

@@ -2,7 +2,7 @@
 .subckt ap3 in out vbp vtl vdd vss
 
 * RAIL
-Xrail vbp h vdd vss rail units=91.48
+Xrail vbp h vdd vss rail units=91.54
 
 * INPUT HIGH-PASS
 * C_hp also loads the cell before, so synth/size_cells.py sizes it with the whole chain.
@@ -14,10 +14,10 @@ Cw_x x vss 7f
 * The units' own capacitance is most of A and B, so the MIM sits near its 50 fF floor.
 Xgm1 x a h vss gm_neg k=9.913
 XCa a vss cap_cmim w=5.719u l=5.719u
-Xgqa a a h vss gm_neg k=0.05027
+Xgqa a a h vss gm_neg k=0.08
 Xgm2 a b h vtl vss gm_pos k=5.816
 XCb b vss cap_cmim w=5.722u l=5.722u
-Xgqb b b h vss gm_neg k=0.05451
+Xgqb b b h vss gm_neg k=0.08
 Xgm3 b a h vss gm_neg k=11.39
 Cw_a a vss 11f
 Cw_b b vss 9f

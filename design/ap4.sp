@@ -2,7 +2,7 @@
 .subckt ap4 in out vbp vtl vdd vss
 
 * RAIL
-Xrail vbp h vdd vss rail units=78.7
+Xrail vbp h vdd vss rail units=78.73
 
 * INPUT HIGH-PASS
 * C_hp also loads the cell before, so synth/size_cells.py sizes it with the whole chain.
@@ -13,7 +13,7 @@ Xgx x x h vss gm_neg k=3.638
 * The units' own capacitance is most of A and B, so the MIM sits near its 50 fF floor.
 Xgm1 x a h vss gm_neg k=16.87
 XCa a vss cap_cmim w=5.832u l=5.832u
-Xgqa a a h vss gm_neg k=0.0501
+Xgqa a a h vss gm_neg k=0.08
 Xgm2 a b h vtl vss gm_pos k=3.87
 XCb b vss cap_cmim w=5.822u l=5.822u
 Xgqb b b h vss gm_neg k=0.2107

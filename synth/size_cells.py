@@ -57,7 +57,8 @@ MIM_MIN = 0.05e-12
 BAND = (0.15e9, 0.6e9)
 
 # FIT BOUNDS
-LOWER = {"k1": 0.3, "kx": 0.1, "kqa": 0.05, "kqb": 0.05, "k2": 0.3, "k3": 0.3, "c_a": MIM_MIN, "c_b": MIM_MIN,
+# 0.08 units is the smallest damping diode that the kit draws (a 0.15 um NMOS).
+LOWER = {"k1": 0.3, "kx": 0.1, "kqa": 0.08, "kqb": 0.08, "k2": 0.3, "k3": 0.3, "c_a": MIM_MIN, "c_b": MIM_MIN,
          "kl0": 1.0, "kl1": 1.0, "kld": 1.0, "c_hp": 0.05e-12}
 UPPER = {"k1": 60, "kx": 30, "kqa": 30, "kqb": 30, "k2": 60, "k3": 60, "c_a": 1.2e-12, "c_b": 1.2e-12,
          "kl0": 12, "kl1": 60, "kld": 40, "c_hp": 0.5e-12}
