@@ -86,3 +86,44 @@ A transient figure must move by less than 10 ps when the time step is halved onc
        larger Csc; code 16). The halved run passed the bench's 45 minutes under ``signoff sim``,
        so its deck was run to the end by ngspice alone, with signoff's init file, and
        ``benches/top_post.py`` read its bursts
+
+Settings of the loop deck
+-------------------------
+
+We tried deck settings on the calibration transient, each on copies of the cal bench's loop deck at
+the five corners (schematic, ap4 extracted, before the unit changed), against the unchanged deck.
+A setting may stay only where the code, the cycles and the bench's figures stay the same at every
+corner. The transient takes about 39,700 Newton iterations at typ (7,887 accepted and 3,069
+rejected time points), at 4.4 to 5.9 ms each on the loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Codes and cycles
+     - P and N at the last strobe
+     - Iterations at typ
+   * - reltol 3e-4
+     - same
+     - up to 8.3 mV off, and the logic's shim reports a time reversal at three corners (a void run)
+     - 27,122
+   * - reltol 2e-4
+     - same
+     - up to 12.4 mV off (0.22 mV 0.5 ns before the strobe)
+     - 30,809
+   * - reltol 1e-3, chgtol 1e-13 or 2e-14, xtrtol 14, method trap
+     - same at typ
+     - 0.7 to 8.5 mV off at typ
+     - 17,240 to 32,341
+   * - maxord 3, itl4 30, a breakpoint after each clock edge
+     - same
+     - identical
+     - 39,688 to 39,709
+   * - bridge delays or edges, 400 ps clock edges (bench stimulus)
+     - same at typ
+     - 0.5 to 46 mV off
+     - 39,763 to 40,169
+
+P and N are sampled on the strobe's rising edge, where they move about 0.6 mV a picosecond, so a
+1 ps change in timing moves them by 0.5 mV. No setting is both faster and the same, so the deck
+keeps gear, reltol 1e-4, KLU and xtrtol 7, and the transient stays over the plan's 2 minutes.
