@@ -13,6 +13,10 @@ vcm + dV and vcm - dV and drives VTL until the difference of the two outputs equ
 difference of the two inputs, a stage gain of exactly one. Every figure below is from the
 schematic.
 
+The unit has since changed to a 0.13 um PMOS over a 0.25 um NMOS and the lead to 3.27 um a unit,
+and gm_pos_ac then reads -0.66 to +0.52 deg at 0.75 GHz over the five corners (doc/cell_study.rst);
+the tables below were not run again.
+
 The tables below were made with the provisional unit (0.3 um devices) and rail (2 um/1 um header
 units) before the blocks were joined, except the VTL loop table after joining. After joining,
 the loop's amplifier bias and the test-level sources were still drawn as 2 um/1 um devices on

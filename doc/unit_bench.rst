@@ -10,14 +10,18 @@ below are from the schematic.
 Unit
 ----
 
-The unit is a PMOS of 6/0.25 um (two fingers, bulk on the rail) over an NMOS of 1.5/0.25 um (one
-finger), both in moderate inversion. It gives 0.25 mS at about 8.3 uA at typ, and its trip point
-(VCM) moves from 0.34 V at fast_hot to 0.50 V at slow_cold at the calibrated code. ``k`` scales
-the widths and finger counts, as before.
+The unit is a PMOS of 3.8/0.13 um (two fingers, bulk on the rail) over an NMOS of 1.9/0.25 um (one
+finger), both in moderate inversion. It gives 0.27 mS at code 32 and about 7.6 uA at typ, and
+``k`` scales the widths and finger counts. The PMOS holds most of the gate area, so it is drawn at
+the minimum length, which halves the unit's input capacitance against 0.25 um devices at the same
+rail voltage, at 45 % more output conductance. A short NMOS would have to be made so wide to keep
+the rail down that it gives the capacitance back (doc/cell_study.rst has the sweep). At slow_cold
+and code 63 the rail reads 1.033 V with 107 mV across the header (``unit`` bench, schematic).
 
-- L = 0.25 um trades gate capacitance against output conductance. Shorter devices cut the
-  capacitance but raise gds and the rail voltage at slow_cold, and longer ones do the opposite.
 - The PMOS carries about half of the unit's gm, so the rail must stay a signal ground in band.
+
+The tables of this page below were made with the previous unit (PMOS 6/0.25 um, NMOS 1.5/0.25
+um) and have not been run again with the present one, except where a line says so.
 
 Rail
 ----
