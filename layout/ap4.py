@@ -8,22 +8,22 @@ import klayout.db as db
 # SIZES
 # Total width, length and fingers of every device as design/*.sp gives them at ap4's k values.
 DEVICES = {
-    "header": ("pmos", 987.2, 0.5, 197),  # rail XH, units=98.72
+    "header": ("pmos", 787.3, 0.5, 157),  # rail XH, units=78.73
     "decap": ("nmos", 60.0, 72.0, 6),  # rail XD
-    "gx_p": ("pmos", 7.8, 0.25, 3), "gx_n": ("nmos", 1.95, 0.25, 1),
-    "gm1_p": ("pmos", 32.23, 0.25, 11), "gm1_n": ("nmos", 8.05, 0.25, 5),
-    "gqa_p": ("pmos", 15.25, 0.25, 5), "gqa_n": ("nmos", 3.81, 0.25, 3),
-    "gqb_p": ("pmos", 10.76, 0.25, 4), "gqb_n": ("nmos", 2.68, 0.25, 2),
-    "gm3_p": ("pmos", 52.19, 0.25, 17), "gm3_n": ("nmos", 13.05, 0.25, 9),
-    "gl0_p": ("pmos", 36.0, 0.25, 12), "gl0_n": ("nmos", 9.0, 0.25, 6),
-    "gl1_p": ("pmos", 72.0, 0.25, 24), "gl1_n": ("nmos", 18.0, 0.25, 12),
-    "gld_p": ("pmos", 31.2, 0.25, 10), "gld_n": ("nmos", 7.8, 0.25, 5),
-    "s1_p": ("pmos", 125.58, 0.25, 42), "s1_n": ("nmos", 31.29, 0.25, 21),
-    "ld_p": ("pmos", 104.65, 0.25, 35), "ld_n": ("nmos", 26.18, 0.25, 17),
-    "r_p": ("pmos", 52.36, 0.25, 17), "r_n": ("nmos", 13.05, 0.25, 9),
-    "s2_p": ("pmos", 52.36, 0.25, 17), "s2_n": ("nmos", 13.05, 0.25, 9),
-    "trim": ("nmos", 47.09, 0.5, 17),
-    "lead1": ("nmos", 45.36, 1.0, 9), "lead2": ("nmos", 45.36, 1.0, 9),
+    "gx_p": ("pmos", 13.79, 0.13, 7), "gx_n": ("nmos", 6.92, 0.25, 4),
+    "gm1_p": ("pmos", 64.26, 0.13, 34), "gm1_n": ("nmos", 32.13, 0.25, 17),
+    "gqa_p": ("pmos", 0.3, 0.13, 1), "gqa_n": ("nmos", 0.15, 0.25, 1),
+    "gqb_p": ("pmos", 0.8, 0.13, 1), "gqb_n": ("nmos", 0.4, 0.25, 1),
+    "gm3_p": ("pmos", 25.48, 0.13, 13), "gm3_n": ("nmos", 12.74, 0.25, 7),
+    "gl0_p": ("pmos", 42.68, 0.13, 22), "gl0_n": ("nmos", 21.34, 0.25, 11),
+    "gl1_p": ("pmos", 24.31, 0.13, 13), "gl1_n": ("nmos", 12.18, 0.25, 6),
+    "gld_p": ("pmos", 33.48, 0.13, 18), "gld_n": ("nmos", 16.74, 0.25, 9),
+    "s1_p": ("pmos", 35.34, 0.13, 19), "s1_n": ("nmos", 17.64, 0.25, 9),
+    "ld_p": ("pmos", 29.4, 0.13, 15), "ld_n": ("nmos", 14.72, 0.25, 8),
+    "r_p": ("pmos", 14.72, 0.13, 8), "r_n": ("nmos", 7.36, 0.25, 4),
+    "s2_p": ("pmos", 14.72, 0.13, 8), "s2_n": ("nmos", 7.36, 0.25, 4),
+    "trim": ("nmos", 20.88, 0.5, 8),
+    "lead1": ("nmos", 12.64, 1.0, 4), "lead2": ("nmos", 12.64, 1.0, 4),
     "rm": ("rppd", 0.5, 100.0, 1),
 }
 # Gate, source and drain nets. In gm_pos, t, r and m are its own nodes.
@@ -47,7 +47,7 @@ NETS = {
 }
 # MIM unit arrays: the schematic's w and l, and the number of units that replace it. C_A and C_B share
 # one unit, so their ratio is a count ratio.
-MIM = {"ca": (12.51, 12.51, 7), "cb": (19.489, 19.489, 17), "chp": (12.84, 12.84, 7)}
+MIM = {"ca": (5.832, 5.832, 1), "cb": (5.822, 5.822, 1), "chp": (14.092, 14.092, 8)}
 
 # ROW ORDER
 # A device named n times in the rows is split into n pieces of near equal fingers. Gm2's output
@@ -55,14 +55,14 @@ MIM = {"ca": (12.51, 12.51, 7), "cb": (19.489, 19.489, 17), "chp": (12.84, 12.84
 # ratio to it sets the zero or the corner. Devices on a and b sit nearest the spines, so that their
 # tracks stay short.
 P_ROW = ["gl0_p", "gld_p", "r_p", "ld_p", "s1_p", "gl1_p", "s2_p", "gm3_p", "gm3_p", "s2_p",
-         "gm1_p", "gqa_p", "gm1_p", "gqb_p", "gx_p", "gqb_p"]
+         "gm1_p", "gqa_p", "gm1_p", "gx_p", "gqb_p", "gx_p"]
 N_ROW = ["gl0_n", "gld_n", "r_n", "trim", "ld_n", "s1_n", "gl1_n", "s2_n", "gm3_n", "gm3_n", "s2_n",
-         "gm1_n", "gqa_n", "gm1_n", "gqb_n", "gx_n", "gqb_n", "lead1", "lead2"]
+         "gm1_n", "gqa_n", "gm1_n", "gx_n", "gqb_n", "gx_n", "lead1", "lead2"]
 HEADER_ROW = ["header", "header"]
 DECAP_ROWS = [["decap"], ["decap"], ["decap"]]
-AB_COLUMNS = "BABBABBAB"
-AB_DUMMIES = {(1, 2), (7, 2), (8, 0)}  # (column, row) sites left as dummies inside the array
-AB_ROWS = 3
+AB_COLUMNS = "AB"
+AB_DUMMIES = set()  # (column, row) sites left as dummies inside the array
+AB_ROWS = 1
 
 
 # LAYERS
@@ -163,6 +163,7 @@ def piece(device, fingers, x, y, channel, drops=1, parity=0, rail=None):
     gate, source, drain = NETS[device]
     strips = shapes_of(cell, "m1")
     gates = shapes_of(cell, "gatpoly")
+    height = max(finger, max(b.top for b in shapes_of(cell, "activ")))  # the kit widens contact ends below 0.3 um
     bar_left = gates[0].left - 0.1
     bar_right = gates[-1].right + 0.1
     left_end = min(0.0, bar_left) - 0.1
@@ -175,16 +176,21 @@ def piece(device, fingers, x, y, channel, drops=1, parity=0, rail=None):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, snap(y)))))
 
     # gate bar
-    box("gatpoly", x + bar_left, y + finger + 0.10, x + bar_right, y + finger + 0.56)
+    box("gatpoly", x + bar_left, y + height + 0.10, x + bar_right, y + height + 0.56)
     for g in gates:
         count = max(1, int((g.width() - 0.16) / 0.5) + 1)
         for i in range(count):
             cx = (g.left + g.right) / 2 + (i - (count - 1) / 2) * 0.5
-            box("cont", x + cx - 0.08, y + finger + 0.30, x + cx + 0.08, y + finger + 0.46)
-    box("m1", x + bar_left, y + finger + 0.25, x + bar_right, y + finger + 0.51)
+            box("cont", x + cx - 0.08, y + height + 0.30, x + cx + 0.08, y + height + 0.46)
+    widen = max(0.0, 0.36 - (bar_right - bar_left)) / 2  # Metal1 area on a single short gate
+    box("m1", x + bar_left - widen, y + height + 0.25, x + bar_right + widen, y + height + 0.51)
 
     # straps
-    levels = {"g": snap(finger + 0.38), "s": snap(0.25 * finger), "d": snap(0.75 * finger)}
+    # Fingers under about 1 um move the drain strap down and the source strap below the device,
+    # which keeps the Metal2 straps apart.
+    levels = {"g": snap(height + 0.38)}
+    levels["d"] = snap(min(0.75 * height, levels["g"] - 0.52))
+    levels["s"] = snap(min(0.25 * height, levels["d"] - 0.52))
     for level in levels.values():
         box("m2", x + left_end, y + level - 0.145, x + right_end, y + level + 0.145)
     for g in gates:
@@ -192,7 +198,12 @@ def piece(device, fingers, x, y, channel, drops=1, parity=0, rail=None):
     for i, strip in enumerate(strips):
         cx = (strip.left + strip.right) / 2
         level = levels["s"] if i % 2 == 0 else levels["d"]
-        box("m1", x + cx - 0.105, y + level - 0.145, x + cx + 0.105, y + level + 0.145)
+        low, high = level - 0.145, level + 0.145
+        if low < strip.bottom:
+            high = max(high, strip.bottom + 0.2)
+        if strip.height() < 0.45:
+            low = min(low, high - 0.45)  # Metal1 area
+        box("m1", x + cx - 0.105, y + low, x + cx + 0.105, y + high)
         square("via1", x + cx, y + level, 0.19)
 
     # drops
@@ -409,7 +420,8 @@ for i, name in enumerate(AB_COLUMNS):
     rows = [j for j in range(AB_ROWS) if (i, j) not in AB_DUMMIES]
     for j in range(AB_ROWS):
         unit(size, ab_cx(i), ab_cy(j))
-    box("tm1", ab_cx(i) - 1.0, ab_cy(rows[0]), ab_cx(i) + 1.0, ab_cy(rows[-1]))
+    if len(rows) > 1:
+        box("tm1", ab_cx(i) - 1.0, ab_cy(rows[0]), ab_cx(i) + 1.0, ab_cy(rows[-1]))
     columns[name].append((i, rows))
 for i, j in AB_DUMMIES:
     edge = -1 if j == 0 else AB_ROWS
