@@ -21,7 +21,7 @@ From the bottom, the cell contains:
 - channel 0 and gm_pos's lead resistor (rppd, 0.5/100 um, drawn straight),
 - the vss rail, the NMOS row, channel 1, the PMOS row and the h rail, with the PMOS in an n-well
   on h that has its own tap strip,
-- channel 2 and the rail header (987/0.5 um in two pieces of 99 and 98 fingers) in an n-well on
+- channel 2 and the rail header (787/0.5 um in two pieces of 79 and 78 fingers) in an n-well on
   vdd.
 
 Each device piece has Metal2 straps for its gate, source and drain. Vertical Metal3 drops join
@@ -32,45 +32,53 @@ Metal5 spines on the right join each net's tracks, tap strips and MIM feeds, and
 labels (in, out, vbp, vtl, vdd, vss). The inner nets (a, b, x, h and the tracks of t, r and m) are
 labelled as text only.
 
-The cell is 273 by 95 um. The decoupling rows take about a quarter of it, and the MIM arrays a
-fifth.
+The damping diodes are the narrowest devices (gqa is 0.15 um of NMOS and 0.30 um of PMOS, gqb 0.40
+and 0.80 um, one finger each). On fingers under about 1 um the three straps cannot all sit over
+the device, so the drain strap moves down and the source strap is placed below the device, with
+its Metal1 strip extended to reach it. The kit draws NMOS under 0.3 um with widened contact ends,
+so the gate bar is placed above those ends rather than above the channel.
+
+The cell is 236 by 92 um. The decoupling rows take about a quarter of it, and the MIM arrays a
+sixth.
 
 Matching
 --------
 
 - Gm2's output stage (s2 of gm_pos) and Gm3 are each split in two and placed ABBA in both rows.
-  Both have 17 PMOS and 9 NMOS fingers, which cannot be split evenly, so the halves differ by one
-  finger and the two centroids lie half a finger apart.
-- gqa sits between the two halves of Gm1, and gqb's two halves sit around G_X, because the ratios
-  Gm1/G_A and G_X/G_B set the zero cancellation and the high-pass corner.
+  s2 has 8 PMOS and 4 NMOS fingers and splits evenly. Gm3 has 13 and 7, so its halves differ by
+  one finger and its centroid lies half a finger off the centre.
+- gqa sits between the two halves of Gm1, and gqb between the two halves of G_X, because the
+  ratios Gm1/G_A and G_X/G_B set the zero cancellation and the high-pass corner. Both diodes are a
+  single finger, so the partner is split around them.
 - The devices on a and b sit at the right-hand end of the rows, next to the spines, which keeps
   their tracks short.
 
 MIM arrays
 ----------
 
-Each schematic MIM is drawn as an array of equal square units. C_A and C_B share one unit, so
-their ratio is a count ratio.
+Each schematic MIM is drawn as an array of equal square units. C_A and C_B share one unit size,
+so their ratio is a count ratio.
 
 =========  =================  =====  ===========  ===================  ========
 capacitor  schematic (um)     units  unit (um)    drawn area (um2)     error
 =========  =================  =====  ===========  ===================  ========
-C_A        12.51 x 12.51      7      4.725        156.28               -0.14 %
-C_B        19.489 x 19.489    17     4.725        379.53               -0.08 %
-C_hp       12.84 x 12.84      7      4.855        165.00               +0.08 %
+C_A        5.832 x 5.832      1      5.825        33.93                -0.24 %
+C_B        5.822 x 5.822      1      5.825        33.93                +0.10 %
+C_hp       14.092 x 14.092    8      4.98         198.40               -0.09 %
 =========  =================  =====  ===========  ===================  ========
 
-- C_A and C_B fill an array of nine columns and three rows, in the column order BABBABBAB, which
-  is symmetric about the centre. Three sites inside it are dummies, so that every column is all
-  A or all B. Each column is joined by a TopMetal1 strap and brought out in TopMetal2, A columns
-  below the array and B columns above it. All bottom plates lie on one Metal5 sheet on vss.
-- C_hp is one row of seven units whose bottom plates share a Metal5 sheet on x, and its top plates
-  are joined on in.
+- C_A and C_B sit side by side, one unit each, in the column order AB. The A unit is brought out
+  in TopMetal2 below the pair and the B unit above it. All bottom plates lie on one Metal5 sheet
+  on vss.
+- C_hp is one row of eight units whose bottom plates share a Metal5 sheet on x, and its top plates
+  are joined on in. Its unit is kept under 5 um, because at the 7 um pitch a larger unit brings
+  the x sheet within Metal5 spacing of the dummies' plates.
 - Each array has a ring of dummy units around it, on a vss sheet of its own for C_hp. Every dummy
   has both plates on vss, so LVS drops it.
 
-The units carry more perimeter than one square plate. With the model's 0.04 fF/um of perimeter,
-C_A and C_hp come out about 1.4 % above a single plate of the same area, and C_B 1.7 %.
+C_A and C_B are single plates and carry no extra perimeter. The eight units of C_hp carry almost
+three times the perimeter of one plate, so with the model's 0.04 fF/um of perimeter C_hp comes
+out 1.3 % above a single plate of the same area.
 
 Results
 -------
@@ -81,20 +89,23 @@ Results
 check                             result
 ================================  =====================================================
 DRC (kit KLayout deck)            no violation
-LVS (Magic and netgen)            33 devices (parallel pieces merged) and 6 ports match
-area (ap4.area_um2)               25887 um2
-wiring (ap4.wiring_fF)            1275 fF, capacitance only
+LVS (Magic and netgen)            39 devices (parallel pieces merged) and 6 ports match
+area (ap4.area_um2)               21692 um2
+wiring (ap4.wiring_fF)            1107 fF, capacitance only
 ================================  =====================================================
 
-The extracted wiring on the signal nodes is 113 fF on a, 84 fF on b, 80 fF on t, 49 fF on x and
-45 fF on in (Magic, capacitance only), where the schematic estimated 11, 9 and 7 fF for a, b and
-x. We found the share of each part by extracting the GDS again with the MIM arrays, the PMOS row
-or the NMOS row cut away:
+The extracted wiring on the signal nodes is 80 fF on a, 44 fF on b, 38 fF on t, 70 fF on x and
+54 fF on in (Magic, capacitance only). The largest parts of it are:
 
-- the rows (finger strips against the gates, gate bars and straps) hold 60 % of a's and 42 % of
-  b's, most of it on the wide gates of gm_pos's first stage and of Gl1,
-- channel 1 and the spines hold about a quarter of each,
-- the MIM arrays' straps, buses and feeds hold the rest, 15 % of a's and 31 % of b's.
+============  ====================================================================
+node          coupling in the extracted netlist (fF)
+============  ====================================================================
+a             24 to vss, 20 to h, 14 to x, 7 to vtl, 6 to b, 4 to t
+b             15 to vss, 7 to h, 6 to vtl, 6 to a, 4 to t, 3 to m
+============  ====================================================================
+
+Against about 52 fF of MIM at each node, the wiring on a and b is large, and it moves f0 well
+below the schematic's (see the row below).
 
 The row ``ap4_f0`` (bench ``ap4_ac``) biases ap4 from an ideal current into one rail unit of
 header, with vtl from vtlgen through its low-pass and outbuf with 150 fF as the load, and fits f0
@@ -107,15 +118,15 @@ same command with ``--schematic``.
 corner      unit (uA)   f0 (GHz)     f0 err    Q       peak     f0 (GHz)     f0 err    Q
             (cal)       extracted    (%)       extr.   of A/IN  schematic    (%)       sch.
 ==========  ==========  ===========  ========  ======  =======  ===========  ========  ======
-typ         7.86        0.2697       -64.1     2.64    0.893    0.2963       -60.6     2.55
-slow_cold   9.18        0.2873       -61.8     2.55    0.967    0.3158       -58.0     2.48
-fast_hot    7.56        0.2509       -66.6     2.82    0.786    0.2756       -63.4     2.65
+typ         7.11        0.5464       -27.3     2.52    3.91     0.6802       -9.6      2.48
+slow_cold   8.13        0.5892       -21.7     2.59    4.63     0.7360       -2.1      2.62
+fast_hot    6.95        0.5066       -32.6     2.58    3.19     0.6285       -16.4     2.43
 ==========  ==========  ===========  ========  ======  =======  ===========  ========  ======
 
-The row misses by a wide margin. The cell already sits 58 to 63 % low in f0 on the schematic,
-because gm_pos's input and output capacitance and its loss of gm near 0.75 GHz were not in the
-sizing, and the extraction moves f0 down by a further 9 %. The peak of A/IN is the extracted cell's, and the
-schematic's peak at typ is 0.980.
+The row misses. The chain fit sizes the cells together against the summed group delay, so ap4 is
+no longer its own section of synth/cells.csv, and on the schematic it sits 2 to 16 % low in f0.
+The extraction moves f0 down by a further 19 to 20 % at every corner. The peak of A/IN is the
+extracted cell's, and the schematic's peak at typ is 4.59.
 
 Note that signoff reports the row as missed on the schematic, because the bench's bias and load
 blocks (rail, gm_neg, vtlgen and outbuf) have no layout. ap4 itself is simulated from its

@@ -331,7 +331,7 @@ for channel in (ch0, vss_rail, ch1, h_rail, ch2):
 
 # MIM ARRAYS
 # Every unit has a ring of dummies around its array. Dummy plates are both tied to vss.
-PITCH = 7.0
+PITCH = 7.0  # a C_hp unit over 5 um brings its x sheet within Metal5 spacing of the dummies
 mim_x = snap(spine_x[SPINES[-1]] + 9.0)
 
 
