@@ -177,21 +177,39 @@ def mim_side(c_ff):
 
 
 def wire_estimates(name):
-    """Estimated wire capacitance at x, a, b and out, as the cell's schematic gives it.
+    """Estimated wire capacitance at x, a, b, out and in, as the cell's schematic gives it.
 
-    A drawn cell carries none (its extraction does), so its nodes get none here either.
+    A drawn cell carries none (its extraction does), so its nodes get none here unless its
+    extraction is given (extracted_wires).
     """
     text = (ROOT / "design" / f"{name}.sp").read_text()
     values = dict(re.findall(r"^Cw_(\w+) \w+ vss ([0-9.]+)f", text, flags=re.MULTILINE))
     if not values:
-        return (0.0,) * 4
-    return tuple(float(values.get(node, 0.0)) * 1e-15 for node in ("x", "a", "b", "out"))
+        return (0.0,) * 5
+    return tuple(float(values.get(node, 0.0)) * 1e-15 for node in NODES)
 
 
-WIRES = [(WIRE,) * 4] * 4
+def extracted_wires(netlist):
+    """Wire capacitance at x, a, b, out and in of a drawn cell, from its extracted netlist.
+
+    Every extracted capacitor that touches a node counts in full at that node, as if its other
+    plate were at AC ground: most of them go to vss, the rail and vtl.
+    """
+    totals = dict.fromkeys(NODES, 0.0)
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].lower().startswith("c"):
+            for node in fields[1:3]:
+                if node in totals:
+                    totals[node] += float(fields[3])
+    return tuple(totals[node] for node in NODES)
 
 
-def cell_network(p, units, f, load, wire=(WIRE,) * 4):
+NODES = ("x", "a", "b", "out", "in")
+WIRES = [(WIRE,) * 4 + (0.0,)] * 4
+
+
+def cell_network(p, units, f, load, wire=(WIRE,) * 4 + (0.0,)):
     """OUT/IN of one cell and its input admittance; load is the admittance at OUT."""
     w = 2 * np.pi * f
     neg, pos = units["neg"], units["pos"]
@@ -223,7 +241,7 @@ def cell_network(p, units, f, load, wire=(WIRE,) * 4):
     for node in (x, a, b, o):
         y[:, node, node] += 1j * w * wire[node]
     v = np.linalg.solve(y, rhs[..., None])[..., 0]
-    y_in = y_hp * (1 - v[:, x]) + p["kl0"] * (neg[0] + neg[1] * v[:, o])
+    y_in = y_hp * (1 - v[:, x]) + p["kl0"] * (neg[0] + neg[1] * v[:, o]) + 1j * w * wire[4]
     return v[:, o], y_in
 
 
@@ -409,6 +427,8 @@ def main(argv=None):
     parser.add_argument("--chain-upper", action="append", default=[], metavar="NAME=VALUE",
                         help="an output-sum bound of the chain fit alone (kl0, kl1, kld)")
     parser.add_argument("--cells-only", action="store_true", help="skip the fit of the whole chain")
+    parser.add_argument("--extracted", action="append", default=[], metavar="CELL=NETLIST",
+                        help="wire capacitance of a drawn cell from its extracted netlist")
     parser.add_argument("--write", action="store_true", help="rewrite design/ap1.sp to ap4.sp")
     args = parser.parse_args(argv)
     for bounds, items in ((UPPER, args.upper), (LOWER, args.lower), (CHAIN_UPPER, args.chain_upper)):
@@ -419,6 +439,13 @@ def main(argv=None):
             bounds[name] = float(value)
 
     WIRES[:] = [wire_estimates(name) for name in CELLS]
+    for item in args.extracted:
+        name, _, netlist = item.partition("=")
+        if name not in CELLS:
+            parser.error(f"no cell {name}")
+        WIRES[CELLS.index(name)] = extracted_wires(netlist)
+    for name, wire in zip(CELLS, WIRES):
+        print(f"{name} wire estimate (fF): " + ", ".join(f"{n} {1e15 * c:.1f}" for n, c in zip(NODES, wire)))
     units, levels = measure_units(args.code, args.pos_units)
     units, scale = calibrated(units)
     print("unit measurement: " + ", ".join(f"{k} {v:.4g}" for k, v in levels.items())

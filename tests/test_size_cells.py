@@ -28,17 +28,17 @@ def section_elements(f0, q, cap=0.5e-12, split=1.0):
 @pytest.mark.parametrize("split", [1.0, 0.4])
 def test_lossless_cell_is_the_section(split):
     p = section_elements(0.6e9, 1.5, split=split)
-    h, _ = size_cells.cell_network(p, ideal_units(), FREQ, np.zeros(len(FREQ)), (0.0,) * 4)
+    h, _ = size_cells.cell_network(p, ideal_units(), FREQ, np.zeros(len(FREQ)), (0.0,) * 5)
     assert np.max(np.abs(h / size_cells.allpass(FREQ, 0.6e9, 1.5) - 1)) < 1e-9
 
 
 def test_wrong_sign_or_factor_is_not_the_section():
     target = size_cells.allpass(FREQ, 0.6e9, 1.5)
     p = section_elements(0.6e9, 1.5)
-    h, _ = size_cells.cell_network(p, ideal_units(pos_sign=1.0), FREQ, np.zeros(len(FREQ)), (0.0,) * 4)
+    h, _ = size_cells.cell_network(p, ideal_units(pos_sign=1.0), FREQ, np.zeros(len(FREQ)), (0.0,) * 5)
     assert np.max(np.abs(h / target - 1)) > 0.1
     p["kl1"] *= 2
-    h, _ = size_cells.cell_network(p, ideal_units(), FREQ, np.zeros(len(FREQ)), (0.0,) * 4)
+    h, _ = size_cells.cell_network(p, ideal_units(), FREQ, np.zeros(len(FREQ)), (0.0,) * 5)
     assert np.max(np.abs(h / target - 1)) > 0.1
 
 
@@ -47,8 +47,8 @@ def test_wire_estimates_follow_the_schematic(tmp_path, monkeypatch):
     shutil.copy(size_cells.ROOT / "design" / "ap1.sp", tmp_path / "design" / "ap1.sp")
     (tmp_path / "design" / "ap9.sp").write_text(".subckt ap9 in out vbp vtl vdd vss\n.ends ap9\n")
     monkeypatch.setattr(size_cells, "ROOT", tmp_path)
-    assert size_cells.wire_estimates("ap1") == pytest.approx((7e-15, 11e-15, 9e-15, 11e-15))
-    assert size_cells.wire_estimates("ap9") == (0.0, 0.0, 0.0, 0.0)
+    assert size_cells.wire_estimates("ap1") == pytest.approx((7e-15, 11e-15, 9e-15, 11e-15, 0.0))
+    assert size_cells.wire_estimates("ap9") == (0.0,) * 5
 
 
 def test_rewrite_sets_every_capacitor(tmp_path, monkeypatch):
@@ -74,3 +74,10 @@ def test_rewrite_refuses_a_cell_without_its_lines(tmp_path, monkeypatch):
     monkeypatch.setattr(size_cells, "ROOT", tmp_path)
     with pytest.raises(RuntimeError):
         size_cells.rewrite("ap1", section_elements(0.4e9, 0.83), 6.4)
+
+
+def test_extracted_wires_sum_every_capacitor_at_a_node(tmp_path):
+    netlist = tmp_path / "ap4.spice"
+    netlist.write_text("* ap4, extracted\n.subckt ap4 in out vbp vtl vdd vss\nX0 a x h h sg13_lv_pmos w=1u l=0.13u\n"
+                       "Cw0 a b 6e-15\nCw1 a h 2e-14\nCw2 in vss 5e-15\nCw3 x vss 1e-15\n.ends\n")
+    assert size_cells.extracted_wires(netlist) == pytest.approx((1e-15, 26e-15, 6e-15, 0.0, 5e-15))
