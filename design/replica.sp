@@ -40,9 +40,9 @@ Cw_gin gin vss 3f
 
 * REPLICA RAIL
 * A header of its own with a small decoupling capacitor, so the rail settles
-* within the settle cycle. The chopped input moves this rail, but the local
-* vcm diode and the ladder centre ride on it, so the trip points move with it.
-XH hr vbp vdd vdd sg13_lv_pmos w=94u l=0.5u ng=19       $ 9.4 rail units: gm_pos 6.4, dump 2, vcm 1
+* within the settle cycle after a code step. The local vcm diode and the
+* ladder centre ride on it, so the trip points move with it.
+XH hr vbp vdd vdd sg13_lv_pmos w=158u l=0.5u ng=32      $ 15.8 rail units: two gm_pos 12.8, dump 2, vcm 1
 XDH vss hr vss vss sg13_lv_nmos w=20u l=10u ng=2        $ about 2.5 pF
 Cw_hr hr vss 10f
 
@@ -53,6 +53,24 @@ Cw_vcml vcml vss 5f
 * REPLICA TRANSCONDUCTOR
 Xgm gin gout hr vtl vss gm_pos k=1
 Cw_gout gout vss 7f
+
+* COMPLEMENT
+* A second gm_pos takes the other tap in every phase, so the current that the
+* two draw from hr does not change with the chop. Without it hr stepped by 7
+* to 19 mV between the P and N phases over mismatch samples, the ladder
+* centre followed, and the replica's swing shrank by 4 to 11 %. The
+* operating-point Gm divides by that swing and the SC packets do not, so the
+* worst samples settled 6 % above and below the target. The load diode sits
+* on a header of its own, so the load's current does not reach hr either.
+XMcpn tapn chop gic vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMcpp tapn seln gic vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMcnn tapp seln gic vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMcnp tapp chop gic vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Cw_gic gic vss 3f
+Xgmc gic goutc hr vtl vss gm_pos k=1
+XHc hc vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4       $ 2 rail units for the load
+Xloadc goutc goutc hc vss gm_neg k=2
+Cw_goutc goutc vss 7f
 
 * OUTPUT STEERING
 * Every node here sits near vcm, so NMOS switches suffice.
@@ -76,12 +94,13 @@ Cw_dump dump vss 5f
 * dump is Csc in series with the 2.5 pF hold capacitor, and during phi1 Csc
 * takes its share of the replica's current, which the next phi2 erases. Both
 * are MIM ratios, and together they put the balance about 8 % below 18 f Csc
-* (loop deck with an ideal transconductor). Csc and the slope units are
-* 9.4 % larger than 18 f Csc = 0.2515 mS asks, so the loop balances half an
-* LSB above the 0.25 mS unit target at typ and the search rounds.
-XCsc top bot cap_cmim w=19.73u l=19.73u
-XCa ta ba cap_cmim w=3.66u l=3.66u
-XCb tb bb cap_cmim w=3.83u l=3.83u
+* (loop deck with an ideal transconductor). The replica delivers about 7 %
+* more charge in a trial than its operating-point Gm times dV gives. Csc and
+* the slope units are 23 % larger than 18 f Csc = 0.2515 mS asks, which puts
+* the balance at typ between codes 31 and 32, just below the 0.25 mS target.
+XCsc top bot cap_cmim w=20.93u l=20.93u
+XCa ta ba cap_cmim w=3.88u l=3.88u
+XCb tb bb cap_cmim w=4.06u l=4.06u
 
 * slope units, grounded on both plates when out
 XMatn ta ena top vss sg13_lv_nmos w=0.5u l=0.13u ng=1

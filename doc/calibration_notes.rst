@@ -62,9 +62,11 @@ replica's own vcm diode, so dV = VDD/48 and the balance Gm = 18 f Csc is a ratio
 the MIM for a hold node held at a fixed level. The dump is Csc in series with the 2.5 pF hold
 capacitor, and during phi1 Csc takes a share of the replica's current that the next phi2 erases.
 Both are MIM ratios, so they hold over the corners, and together they put the balance about 8 %
-below 18 f Csc. Csc (19.73 um square) with unit A is therefore 0.6116 pF at typ, 9.4 % above the
-0.5589 pF that 18 f Csc = 0.2515 mS asks, so the loop balances half an LSB above the 0.25 mS unit
-target.
+below 18 f Csc. The replica itself delivers about 7 % more charge in a trial than its
+operating-point Gm times dV gives (current probes in a held-code loop deck at typ, code 21).
+Csc (20.93 um square) with unit A is therefore about 0.688 pF at typ, 23 % above the 0.5589 pF
+that 18 f Csc = 0.2515 mS asks, which puts the balance at typ between codes 31 and 32, 2.5 %
+and 1.8 % below the 0.25 mS unit target.
 
 We did not keep the scheme with Csc charged between vcm + Vt and vcm. Its packets need no
 reference below vcm, but the replica's input ladder still needs an end below vcm at a distance
@@ -77,15 +79,61 @@ saturates. vref keeps its two buffers.
 Replica
 -------
 
-The replica is one gm_pos unit on a header of its own (eight rail units: gm_pos, the k = 2 dump
-diode and the k = 1 local vcm diode) with a 2.5 pF MOS decoupling capacitor, so its rail settles
-within the settle cycle (in a cal transient at typ it followed a 16 LSB code step with a time
-constant of about 4 ns, vbp's own settling included). The local vcm diode and the ladder centre
-ride on that rail, so the trip points and the chop centre move together when the chopped
-current moves the rail.
+The replica is one gm_pos unit on a header of its own with a 2.5 pF MOS decoupling capacitor,
+so its rail settles within the settle cycle after a code step (in a cal transient at typ it
+followed a 16 LSB code step with a time constant of about 4 ns, vbp's own settling included).
+The header carries 15.8 rail units: the replica's gm_pos, a second gm_pos (the complement), the
+k = 2 dump diode and the k = 1 local vcm diode. The local vcm diode and the ladder centre ride on
+that rail, so the trip points and the chop centre move together when the code moves the rail.
+
+The complement takes the other tap in every phase, and its output goes into a k = 2 diode on a
+header of two units of its own. The current that the two gm_pos units draw from the rail
+therefore does not change with the chop, and the rail stays put between the P and N phases.
+The complement and its load add 8.4 rail units to the replica's current. Without them the rail
+stepped by 7 to 19 mV between the phases (see the failures below).
 
 Results
 -------
+
+The table below is from the schematic with the complement in place, one run at each corner
+with the cal bench (``signoff sim ... cal --samples 0``), and the mismatch row from the cal bench
+at typ with samples 1 to 20.
+
+.. list-table:: cal bench with the complement
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gm at the code (uS)
+     - Target (uS)
+     - signed_err_pct
+     - untrimmed_pct
+     - cal_cycles
+   * - typ
+     - 31
+     - 243.8
+     - 250.0
+     - -2.47
+     - -1.8
+     - 33.76
+   * - slow_cold
+     - 63
+     - 270.6
+     - 274.8
+     - -1.53
+     - -26.8
+     - 33.76
+   * - typ, 20 samples
+     - MCCODES
+     - MCGM
+     - 250.0 to 250.1
+     - MCERR
+     - MCUNTR
+     - 33.76
+
+slow_cold now ends at code 63, the top of the DAC's span, still 1.5 % below its target. The fast
+corners and slow_hot were not rerun with the complement. The remaining tables of this section
+are from before the complement, when the balance sat 10 codes lower.
 
 All figures are from the schematic, one run at each corner, with the cal bench (``signoff sim
 ... cal --samples 0``), the vref bench, the clkgen_seq bench and the cmp bench.
@@ -325,3 +373,29 @@ Each entry gives the cause and the fix.
   MIM ratios give 0.898 of 18 f Csc, 226 uS, which the run with ideal switches reproduces. Csc
   and the slope units are now 9.4 % larger, which moved the cal bench to -1.22 % at typ (code
   21) and +2.00 % at slow_cold (code 55) in a scratch copy.
+- **Loop balance under mismatch.** In 20 mismatch samples at typ the loop settled from -5.97 to
+  +6.05 % of the target (samples 20 and 2), with every code inside the DAC's span. Held-code
+  loop decks with current probes on the steering and the dump switches showed that the SC
+  packets per volt of dV were the same in every sample, and that the replica's charge in the
+  loop matched its operating-point Gm about as well as without mismatch. The operating-point Gm
+  itself moved with the replica's rail. The replica sources its output current from hr in a
+  P phase and sinks it to VSS in an N phase, so the current-fed rail stepped by 6.8 to 18.9 mV
+  between the phases (samples 19 and 8, 10.7 mV without mismatch), and the local vcm diode and
+  the ladder centre followed it by 2.5 to 7.0 mV. The swing at the replica's input (tapp in P
+  against tapn in N) shrank by 4 to 11 %. The cal bench divides by that swing, while the
+  packets do not see it. The error followed the step: samples 2 and 8 (16.4 and 18.9 mV) came
+  out 6 % high, samples 5, 19 and 20 (7.5, 6.8 and 7.0 mV) 4 to 6 % low. The large steps came
+  with vtl at the bottom of its range (0.02 and 0.06 V in samples 2 and 8, where the gain trim
+  is off), and sample 20 had vtl at 1.00 V. With hr held by an ideal source in both the loop
+  deck and the operating points, samples 0 (no mismatch) and 2 balanced within 0.7 % of each
+  other, against 5.8 % with the rail free.
+
+  The complement now keeps the rail's current constant over the chop. Its first cut had the
+  load diode on hr, which only halved the step. Taking the ladder centre off the local vcm diode
+  instead removed the shrink but not the spread (5.2 % between samples 0 and 2), because the
+  step then moved the replica's trip point against a fixed input and grew to 26 mV. With the
+  complement the step in the operating points fell to 0.1 to 2.4 mV, and the balance of samples
+  0, 2, 8 and 20 in held-code decks spread over 3.4 %, where the cal bench had spread them over
+  12 %. The operating-point Gm at a given code is
+  about 10 % lower without the step, so Csc and the slope units grew by 12.5 % and the codes
+  moved up, from 21 to 31 at typ and from 55 to 63 at slow_cold.
