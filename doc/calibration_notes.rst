@@ -123,17 +123,35 @@ at typ with samples 1 to 20.
      - -1.53
      - -26.8
      - 33.76
+   * - fast_cold
+     - 5
+     - 226.2
+     - 225.1
+     - +0.50
+     - +30.3
+     - 33.76
+   * - fast_hot
+     - 1
+     - 224.8
+     - 225.2
+     - -0.16
+     - +35.1
+     - 33.76
    * - typ, 20 samples
-     - MCCODES
-     - MCGM
-     - 250.0 to 250.1
-     - MCERR
-     - MCUNTR
+     - 20 to 57
+     - 246.4 to 258.1
+     - 249.8 to 250.3
+     - -1.42 to +3.26
+     - -25.0 to +13.2
      - 33.76
 
-slow_cold now ends at code 63, the top of the DAC's span, still 1.5 % below its target. The fast
-corners and slow_hot were not rerun with the complement. The remaining tables of this section
-are from before the complement, when the balance sat 10 codes lower.
+The worst sample is sample 9 at +3.26 %, against 6.05 % (sample 2) before the complement, and
+the 20 samples have a mean of +0.69 % with a sigma of 1.41 %. The mean sits 3.2 % above the
+nominal run, whose balance falls between codes 31 and 32. The fast corners now end inside the
+DAC's span (codes 1 and 5) within 0.5 % of their targets, where they stopped at code 0 at
++6.1 and +9.4 % before. slow_cold now ends at code 63, the top of the span, still 1.5 % below
+its target. slow_hot was not rerun with the complement. The remaining tables of this section
+are from before the complement, when typ ended at code 21.
 
 All figures are from the schematic, one run at each corner, with the cal bench (``signoff sim
 ... cal --samples 0``), the vref bench, the clkgen_seq bench and the cmp bench.
