@@ -123,6 +123,13 @@ at typ with samples 1 to 20.
      - -1.53
      - -26.8
      - 33.76
+   * - slow_hot
+     - 55
+     - 272.1
+     - 274.9
+     - -1.01
+     - -21.1
+     - 33.76
    * - fast_cold
      - 5
      - 226.2
@@ -150,7 +157,7 @@ the 20 samples have a mean of +0.69 % with a sigma of 1.41 %. The mean sits 3.2 
 nominal run, whose balance falls between codes 31 and 32. The fast corners now end inside the
 DAC's span (codes 1 and 5) within 0.5 % of their targets, where they stopped at code 0 at
 +6.1 and +9.4 % before. slow_cold now ends at code 63, the top of the span, still 1.5 % below
-its target. slow_hot was not rerun with the complement. The remaining tables of this section
+its target, and slow_hot ends at code 55 (it was 46). The remaining tables of this section
 are from before the complement, when typ ended at code 21.
 
 All figures are from the schematic, one run at each corner, with the cal bench (``signoff sim
@@ -416,4 +423,5 @@ Each entry gives the cause and the fix.
   0, 2, 8 and 20 in held-code decks spread over 3.4 %, where the cal bench had spread them over
   12 %. The operating-point Gm at a given code is
   about 10 % lower without the step, so Csc and the slope units grew by 12.5 % and the codes
-  moved up, from 21 to 31 at typ and from 55 to 63 at slow_cold.
+  moved up, from 21 to 31 at typ and from 55 to 63 at slow_cold, while the fast corners left
+  code 0 and came within 0.5 % of their targets.
