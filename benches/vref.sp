@@ -6,7 +6,7 @@ vref
 * a diode-sized resistor, and the SC resistor as Csc between vtp and vtn with its average
 * conductance 2.25 f Csc beside it.
 
-.param vcmv=0.42 csc=0.6116p fsc=25meg
+.param vcmv=0.42 csc=0.688p fsc=25meg
 * output resistance that leaves a thousandth of the SC resistor
 .csparam rout_max={0.001/(fsc*csc)}
 
@@ -32,7 +32,7 @@ xrb3 b2 b3 0 rppd w=0.5u l=8u b=0
 xrb4 b3 b4 0 rppd w=0.5u l=8u b=0
 xrb5 b4 vtn 0 rppd w=0.5u l=8u b=0
 rdiode ctr near 4k
-xcsc vtp vtn cap_cmim w=19.73u l=19.73u
+xcsc vtp vtn cap_cmim w=20.93u l=20.93u
 rsc vtp vtn {1/(2.25*fsc*csc)}
 .ends
 x1 cms p1 n1 vdd near fixture

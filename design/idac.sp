@@ -2,7 +2,7 @@
 
 * REFERENCE
 XREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2  ; load of the bias block, keep as drawn
-XMR gp iref vss vss sg13_lv_nmos w=1.54u l=1u ng=1  ; centres the corners on the code range
+XMR gp iref vss vss sg13_lv_nmos w=1.43u l=1u ng=1  ; centres the corners on the code range
 XPD gp gp vdd vdd sg13_lv_pmos w=30u l=2u ng=15  ; 15 units
 
 * MANTISSA

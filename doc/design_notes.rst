@@ -10,7 +10,45 @@ replica, references, comparator). The sections after the first concern the first
 Revised cells
 -------------
 
-- **The cells cannot reach their pole set with the revised gm_pos (open).** ``synth/size_cells.py``
+- **Cells fitted one at a time loaded each other (fixed).** Each cell, fitted alone against its
+  section with the next stage's input admittance as its load, took its input capacitor C_hp to
+  its bound, which loaded the cell before it. With the faster unit below, ap1 fitted with lossless,
+  capacitance-free units still missed its section by 18.4 % once the next cell's input was its
+  load, and the unit-model chain read 246 ps. ``synth/size_cells.py`` now moves all four cells
+  together against the product of the sections (a complex fit, then the group delay term), which
+  reads 17 ps, 2.47 ns and 0.18 dB in the unit model. Each cell is then no longer its own section
+  (the ap4_f0 row of ``signoff/allpass4.toml`` stays missed), but the chain is
+  (``doc/cell_study.rst``).
+- **Unit capacitance (fixed).** The 0.25 um unit put 14.9 fF at its input for every 0.25 mS, and
+  gm_pos 76 fF, so ap3 and ap4 could not reach their w0 whatever the fit did. Short devices raise
+  the trip point (halo), and a short NMOS must then be so wide that it gives the capacitance back,
+  so only the PMOS, which holds most of the gate area, went to 0.13 um (3.8/0.13 um over 1.9/0.25
+  um). That halves the input capacitance at the same rail voltage, for 45 % more output
+  conductance, and leaves 107 mV across the header at slow_cold and the top code (1.033 V rail,
+  ``unit``). A first point at 3.5/1.75 um put the rail 3 mV over its headroom there.
+- **Coupled input 50 mV above vcm (fixed).** With CAL_EN low, inbuf's coupled node settled about
+  50 mV above vcm in the operating point, from the leakage at that node into the PMOS
+  pseudo-resistors of tens of gigaohms. The output sums' input legs are DC-coupled, so the offset
+  ran down the chain and the cell outputs alternated between 0.29 and 0.45 V; ``filt`` at typ read
+  960 ps where the same cells read 59 ps with the node held at vcm. The node is now biased from
+  vcm through 7 Mohm of rhigh with 4 pF of coupling (28 us at typ, 16 us at the low resistor and
+  MIM corners and 85 C).
+- **Damping diodes below the kit's minimum (fixed).** The chain fit put most damping diodes at
+  its floor of 0.05 units, a 0.10 um NMOS that the kit cannot draw. The floor is now 0.08 units,
+  the kit's smallest (0.15 um NMOS); in the unit model that moved the chain from 17.0 to 17.6 ps
+  and from 0.18 to 0.57 dB.
+- **The drawn ap4 sat 19 to 20 % low in f0 (fixed by a refit).** ap4's first drawing at the
+  chain-fitted sizes carried 80 fF of wiring at a and 44 fF at b, against about 52 fF of MIM
+  each, so its extraction moved f0 down 19 to 20 % at every corner and ``filt`` at typ read
+  1521 ps. ``size_cells.py --extracted ap4=NETLIST`` now takes a drawn cell's wire capacitance
+  at x, a, b, out and in from its extracted netlist, and the cells were refitted with it (unit
+  model 18.3 ps, 2.47 ns, 0.20 dB) and ap4 drawn again. The wiring at gm_pos's node t (38 fF) is
+  not in the fit, because the unit measurement of gm_pos has no such node.
+- **Metal1 area in the drawn ap4 (fixed).** Five shapes broke M1.d (under 0.09 um2): the gate bars
+  of single 0.13 um PMOS gates and short drain strips of the narrowest fingers. The gate-bar
+  Metal1 is at least 0.36 um wide, and strips shorter than that get a 0.45 um pad.
+- **The cells could not reach their pole set with the revised gm_pos (superseded by the entries
+  above).** ``synth/size_cells.py``
   measures the unit two-ports at typ and code 32 and scales them to the calibrated gm. A gm_neg
   unit gives 0.252 mS with 14.9 fF at its input and 5 fF at its output, but a gm_pos unit
   (first stage of 2.4 units, lead capacitors from input to output) presents 77 fF at its input
@@ -23,7 +61,7 @@ Revised cells
   first cut's multiples on the new rails until gm_pos is rebuilt: its input capacitance must
   come down about fourfold (a first stage that is a small part of the unit, or a
   pseudo-differential cell, in which a positive Gm is a crossed pair).
-- **Attempts on the cells' fit (open).** Three attempts are recorded. The nodal fit with the
+- **Attempts on the cells' fit (before the unit changed).** Three attempts are recorded. The nodal fit with the
   measured gm_pos ends 30, 45, 102 and 86 % off ap1 to ap4 (``synth/size_cells.py --pos-units
   6.4`` at typ, code 32). gm_pos with a 0.13 um or 0.2 um PMOS at node t brings ap3 and ap4 to
   28 and 17 % at best, and an ideal gm_pos to 25 and 15 % (doc/gm_pos_bench.rst). Raising the
