@@ -8,22 +8,22 @@ import klayout.db as db
 # SIZES
 # Total width, length and fingers of every device as design/*.sp gives them at ap4's k values.
 DEVICES = {
-    "header": ("pmos", 787.3, 0.5, 157),  # rail XH, units=78.73
+    "header": ("pmos", 1159.0, 0.5, 232),  # rail XH, units=115.9
     "decap": ("nmos", 60.0, 72.0, 6),  # rail XD
-    "gx_p": ("pmos", 13.79, 0.13, 7), "gx_n": ("nmos", 6.92, 0.25, 4),
-    "gm1_p": ("pmos", 64.26, 0.13, 34), "gm1_n": ("nmos", 32.13, 0.25, 17),
-    "gqa_p": ("pmos", 0.3, 0.13, 1), "gqa_n": ("nmos", 0.15, 0.25, 1),
-    "gqb_p": ("pmos", 0.8, 0.13, 1), "gqb_n": ("nmos", 0.4, 0.25, 1),
-    "gm3_p": ("pmos", 25.48, 0.13, 13), "gm3_n": ("nmos", 12.74, 0.25, 7),
-    "gl0_p": ("pmos", 42.68, 0.13, 22), "gl0_n": ("nmos", 21.34, 0.25, 11),
-    "gl1_p": ("pmos", 24.31, 0.13, 13), "gl1_n": ("nmos", 12.18, 0.25, 6),
-    "gld_p": ("pmos", 33.48, 0.13, 18), "gld_n": ("nmos", 16.74, 0.25, 9),
-    "s1_p": ("pmos", 35.34, 0.13, 19), "s1_n": ("nmos", 17.64, 0.25, 9),
-    "ld_p": ("pmos", 29.4, 0.13, 15), "ld_n": ("nmos", 14.72, 0.25, 8),
-    "r_p": ("pmos", 14.72, 0.13, 8), "r_n": ("nmos", 7.36, 0.25, 4),
-    "s2_p": ("pmos", 14.72, 0.13, 8), "s2_n": ("nmos", 7.36, 0.25, 4),
-    "trim": ("nmos", 20.88, 0.5, 8),
-    "lead1": ("nmos", 12.64, 1.0, 4), "lead2": ("nmos", 12.64, 1.0, 4),
+    "gx_p": ("pmos", 20.68, 0.13, 11), "gx_n": ("nmos", 10.35, 0.25, 5),
+    "gm1_p": ("pmos", 97.92, 0.13, 51), "gm1_n": ("nmos", 48.88, 0.25, 26),
+    "gqa_p": ("pmos", 0.31, 0.13, 1), "gqa_n": ("nmos", 0.15, 0.25, 1),
+    "gqb_p": ("pmos", 1.16, 0.13, 1), "gqb_n": ("nmos", 0.58, 0.25, 1),
+    "gm3_p": ("pmos", 50.18, 0.13, 26), "gm3_n": ("nmos", 25.09, 0.25, 13),
+    "gl0_p": ("pmos", 42.78, 0.13, 23), "gl0_n": ("nmos", 21.34, 0.25, 11),
+    "gl1_p": ("pmos", 40.92, 0.13, 22), "gl1_n": ("nmos", 20.46, 0.25, 11),
+    "gld_p": ("pmos", 32.81, 0.13, 17), "gld_n": ("nmos", 16.38, 0.25, 9),
+    "s1_p": ("pmos", 57.6, 0.13, 30), "s1_n": ("nmos", 28.8, 0.25, 15),
+    "ld_p": ("pmos", 48.0, 0.13, 25), "ld_n": ("nmos", 24.05, 0.25, 13),
+    "r_p": ("pmos", 24.05, 0.13, 13), "r_n": ("nmos", 12.0, 0.25, 6),
+    "s2_p": ("pmos", 24.05, 0.13, 13), "s2_n": ("nmos", 12.0, 0.25, 6),
+    "trim": ("nmos", 34.19, 0.5, 13),
+    "lead1": ("nmos", 20.7, 1.0, 6), "lead2": ("nmos", 20.7, 1.0, 6),
     "rm": ("rppd", 0.5, 100.0, 1),
 }
 # Gate, source and drain nets. In gm_pos, t, r and m are its own nodes.
@@ -47,7 +47,7 @@ NETS = {
 }
 # MIM unit arrays: the schematic's w and l, and the number of units that replace it. C_A and C_B share
 # one unit, so their ratio is a count ratio.
-MIM = {"ca": (5.832, 5.832, 1), "cb": (5.822, 5.822, 1), "chp": (14.092, 14.092, 8)}
+MIM = {"ca": (5.903, 5.903, 1), "cb": (5.909, 5.909, 1), "chp": (14.264, 14.264, 9)}
 
 # ROW ORDER
 # A device named n times in the rows is split into n pieces of near equal fingers. Gm2's output
@@ -58,7 +58,7 @@ P_ROW = ["gl0_p", "gld_p", "r_p", "ld_p", "s1_p", "gl1_p", "s2_p", "gm3_p", "gm3
          "gm1_p", "gqa_p", "gm1_p", "gx_p", "gqb_p", "gx_p"]
 N_ROW = ["gl0_n", "gld_n", "r_n", "trim", "ld_n", "s1_n", "gl1_n", "s2_n", "gm3_n", "gm3_n", "s2_n",
          "gm1_n", "gqa_n", "gm1_n", "gx_n", "gqb_n", "gx_n", "lead1", "lead2"]
-HEADER_ROW = ["header", "header"]
+HEADER_ROWS = [["header"], ["header"]]  # stacked, so the header is no wider than the signal rows
 DECAP_ROWS = [["decap"], ["decap"], ["decap"]]
 AB_COLUMNS = "AB"
 AB_DUMMIES = set()  # (column, row) sites left as dummies inside the array
@@ -245,7 +245,7 @@ def tap(kind, x1, x2, y):
 
 # FLOORPLAN
 # From the bottom: decoupling rows, channel 0, lead resistor, vss rail, NMOS row, channel 1,
-# PMOS row, h rail, channel 2 and the header. Metal3 drops reach the Metal4 tracks of a row's own channel, and
+# PMOS row, h rail, channel 2 and two header rows. Metal3 drops reach the Metal4 tracks of a row's own channel, and
 # Metal5 spines on the right join a net's tracks, taps and MIM feeds.
 X0 = 1.0
 spine_points = {}
@@ -255,7 +255,10 @@ def reach(net, y):
     spine_points.setdefault(net, []).append(y)
 
 
-*decap_pieces, n_pieces, p_pieces, header_pieces = split(DECAP_ROWS + [N_ROW, P_ROW, HEADER_ROW])
+rows = split(DECAP_ROWS + [N_ROW, P_ROW] + HEADER_ROWS)
+decap_pieces = rows[:len(DECAP_ROWS)]
+n_pieces, p_pieces = rows[len(DECAP_ROWS):len(DECAP_ROWS) + 2]
+header_pieces = rows[len(DECAP_ROWS) + 2:]
 taps = []
 y = 0.0
 decap_ys = []
@@ -301,10 +304,14 @@ taps.append(("ntap1", "h", ntap_y))
 box("nwell", X0 - 0.6, p_y - 0.6, p_right + 0.6, ntap_y + 1.4)
 ch2 = Channel("2", ["h", "vbp", "vdd"], ntap_y + 3.0)
 header_y = ch2.top + 1.2
-header_right, header_height = row(header_pieces, X0, header_y, ch2, drops=8)  # the whole rail current
-vdd_tap_y = header_y + header_height + 0.56 + 1.0
+header_right = 0.0
+for pieces in header_pieces:
+    row_right, header_height = row(pieces, X0, header_y, ch2, drops=8)  # half the rail current a row
+    header_right = max(header_right, row_right)
+    header_y += header_height + 0.56 + 1.0
+vdd_tap_y = header_y
 taps.append(("ntap1", "vdd", vdd_tap_y))
-box("nwell", X0 - 0.6, header_y - 0.6, header_right + 0.6, vdd_tap_y + 1.4)
+box("nwell", X0 - 0.6, ch2.top + 0.6, header_right + 0.6, vdd_tap_y + 1.4)
 right = max(decap_right, n_right, p_right, header_right, resistor_x + 1.0)
 
 # spines
