@@ -21,8 +21,11 @@ From the bottom, the cell contains:
 - channel 0 and gm_pos's lead resistor (rppd, 0.5/100 um, drawn straight),
 - the vss rail, the NMOS row, channel 1, the PMOS row and the h rail, with the PMOS in an n-well
   on h that has its own tap strip,
-- channel 2 and the rail header (787/0.5 um in two pieces of 79 and 78 fingers) in an n-well on
-  vdd.
+- channel 2 and the rail header (1159/0.5 um in two stacked rows of 116 fingers) in an n-well on
+  vdd. One row of 232 fingers would be wider than the signal rows and push the spines to the right,
+  which would stretch every track in channel 1.
+
+Both header rows drop to channel 2, and the Metal3 drops of the upper row pass over the lower row.
 
 Each device piece has Metal2 straps for its gate, source and drain. Vertical Metal3 drops join
 them to Metal4 tracks in the channel next to their row. Sources go to the rail on the far side of
@@ -32,21 +35,22 @@ Metal5 spines on the right join each net's tracks, tap strips and MIM feeds, and
 labels (in, out, vbp, vtl, vdd, vss). The inner nets (a, b, x, h and the tracks of t, r and m) are
 labelled as text only.
 
-The damping diodes are the narrowest devices (gqa is 0.15 um of NMOS and 0.30 um of PMOS, gqb 0.40
-and 0.80 um, one finger each). On fingers under about 1 um the three straps cannot all sit over
+The damping diodes are the narrowest devices (gqa is 0.15 um of NMOS and 0.31 um of PMOS, gqb 0.58
+and 1.16 um, one finger each). On fingers under about 1 um the three straps cannot all sit over
 the device, so the drain strap moves down and the source strap is placed below the device, with
 its Metal1 strip extended to reach it. The kit draws NMOS under 0.3 um with widened contact ends,
 so the gate bar is placed above those ends rather than above the channel.
 
-The cell is 236 by 92 um. The decoupling rows take about a quarter of it, and the MIM arrays a
-sixth.
+The cell is 243 by 99 um. The decoupling rows take about a quarter of it, and the MIM arrays a
+seventh.
 
 Matching
 --------
 
 - Gm2's output stage (s2 of gm_pos) and Gm3 are each split in two and placed ABBA in both rows.
-  s2 has 8 PMOS and 4 NMOS fingers and splits evenly. Gm3 has 13 and 7, so its halves differ by
-  one finger and its centroid lies half a finger off the centre.
+  s2 has 13 PMOS and 6 NMOS fingers, and Gm3 has 26 and 13. The PMOS of s2 and the NMOS of Gm3
+  split into halves that differ by one finger, so their centroids lie half a finger off the centre.
+  The other two split evenly.
 - gqa sits between the two halves of Gm1, and gqb between the two halves of G_X, because the
   ratios Gm1/G_A and G_X/G_B set the zero cancellation and the high-pass corner. Both diodes are a
   single finger, so the partner is split around them.
@@ -62,23 +66,23 @@ so their ratio is a count ratio.
 =========  =================  =====  ===========  ===================  ========
 capacitor  schematic (um)     units  unit (um)    drawn area (um2)     error
 =========  =================  =====  ===========  ===================  ========
-C_A        5.832 x 5.832      1      5.825        33.93                -0.24 %
-C_B        5.822 x 5.822      1      5.825        33.93                +0.10 %
-C_hp       14.092 x 14.092    8      4.98         198.40               -0.09 %
+C_A        5.903 x 5.903      1      5.905        34.87                +0.07 %
+C_B        5.909 x 5.909      1      5.905        34.87                -0.14 %
+C_hp       14.264 x 14.264    9      4.755        203.49               +0.01 %
 =========  =================  =====  ===========  ===================  ========
 
 - C_A and C_B sit side by side, one unit each, in the column order AB. The A unit is brought out
   in TopMetal2 below the pair and the B unit above it. All bottom plates lie on one Metal5 sheet
   on vss.
-- C_hp is one row of eight units whose bottom plates share a Metal5 sheet on x, and its top plates
+- C_hp is one row of nine units whose bottom plates share a Metal5 sheet on x, and its top plates
   are joined on in. Its unit is kept under 5 um, because at the 7 um pitch a larger unit brings
-  the x sheet within Metal5 spacing of the dummies' plates.
+  the x sheet within Metal5 spacing of the dummies' plates. Eight units would be 5.045 um.
 - Each array has a ring of dummy units around it, on a vss sheet of its own for C_hp. Every dummy
   has both plates on vss, so LVS drops it.
 
-C_A and C_B are single plates and carry no extra perimeter. The eight units of C_hp carry almost
-three times the perimeter of one plate, so with the model's 0.04 fF/um of perimeter C_hp comes
-out 1.3 % above a single plate of the same area.
+C_A and C_B are single plates and carry no extra perimeter. The nine units of C_hp carry three
+times the perimeter of one plate, so with the model's 0.04 fF/um of perimeter C_hp comes out
+1.5 % above a single plate of the same area.
 
 Results
 -------
@@ -90,43 +94,53 @@ check                             result
 ================================  =====================================================
 DRC (kit KLayout deck)            no violation
 LVS (Magic and netgen)            39 devices (parallel pieces merged) and 6 ports match
-area (ap4.area_um2)               21692 um2
-wiring (ap4.wiring_fF)            1107 fF, capacitance only
+area (ap4.area_um2)               23979 um2
+wiring (ap4.wiring_fF)            1249 fF, capacitance only
 ================================  =====================================================
 
-The extracted wiring on the signal nodes is 80 fF on a, 44 fF on b, 38 fF on t, 70 fF on x and
-54 fF on in (Magic, capacitance only). The largest parts of it are:
+The extracted wiring on the signal nodes is given below (Magic, capacitance only). Each figure
+sums every extracted capacitor that touches the node, as synth/size_cells.py counts it with
+``--extracted``.
 
-============  ====================================================================
-node          coupling in the extracted netlist (fF)
-============  ====================================================================
-a             24 to vss, 20 to h, 14 to x, 7 to vtl, 6 to b, 4 to t
-b             15 to vss, 7 to h, 6 to vtl, 6 to a, 4 to t, 3 to m
-============  ====================================================================
+======  ==========  ====================================================================
+node    total (fF)  largest parts (fF)
+======  ==========  ====================================================================
+x       76          30 to vss, 15 to h, 15 to a, 11 to in, 2 to m
+a       105         32 to h, 31 to vss, 15 to x, 7 to t, 6 to vtl, 6 to b, 5 to m
+b       49          17 to vss, 10 to h, 6 to a, 5 to vtl, 4 to t, 4 to m
+out     53          22 to h, 14 to vss, 12 to in, 4 to a
+in      51          21 to vss, 12 to out, 11 to x, 4 to h
+t       58          22 to h, 16 to vss, 7 to a, 4 to b, 4 to r, 3 to vtl
+======  ==========  ====================================================================
 
-Against about 52 fF of MIM at each node, the wiring on a and b is large, and it moves f0 well
-below the schematic's (see the row below).
+The spines stay where the decoupling rows put them, and the tracks on a, b and x are 9 to 18 um
+shorter than in the cell drawn at the previous sizes. The Metal2 straps of the devices on a (Gm1's
+drain, gl1's and s1's gates) grew with their fingers, so a carries about 25 fF more than the 80 fF
+that the fit was given, x 6 fF more, b and out 5 fF more and in 3 fF less. t, which the fit
+does not count, carries 20 fF more, because every device of gm_pos on it grew. Against about 52 fF of MIM at each node, the wiring on
+a and b is large, and it moves f0 well below the schematic's (see the row below).
 
 The row ``ap4_f0`` (bench ``ap4_ac``) biases ap4 from an ideal current into one rail unit of
 header, with vtl from vtlgen through its low-pass and outbuf with 150 fF as the load, and fits f0
 where the phase of -out/in crosses -180 deg and Q from the group delay there (4 Q/w0). It compares
 f0 with synth/cells.csv (0.75207 GHz, Q 2.1961). The extracted figures are from the signoff run
-and ``signoff sim signoff/allpass4.toml ap4_ac --corner CORNER``, and the schematic ones from the
-same command with ``--schematic``.
+and the schematic ones from ``signoff sim signoff/allpass4.toml ap4_ac --corner CORNER
+--schematic``.
 
 ==========  ==========  ===========  ========  ======  =======  ===========  ========  ======
 corner      unit (uA)   f0 (GHz)     f0 err    Q       peak     f0 (GHz)     f0 err    Q
             (cal)       extracted    (%)       extr.   of A/IN  schematic    (%)       sch.
 ==========  ==========  ===========  ========  ======  =======  ===========  ========  ======
-typ         7.11        0.5464       -27.3     2.52    3.91     0.6802       -9.6      2.48
-slow_cold   8.13        0.5892       -21.7     2.59    4.63     0.7360       -2.1      2.62
-fast_hot    6.95        0.5066       -32.6     2.58    3.19     0.6285       -16.4     2.43
+typ         7.11        0.6362       -15.4     2.33    3.04     0.7714       +2.6      2.23
+slow_cold   8.13        0.6902       -8.2      2.46    3.57     0.8404       +11.7     2.36
+fast_hot    6.95        0.5848       -22.2     2.24    2.51     0.7065       -6.1      2.14
 ==========  ==========  ===========  ========  ======  =======  ===========  ========  ======
 
-The row misses. The chain fit sizes the cells together against the summed group delay, so ap4 is
-no longer its own section of synth/cells.csv, and on the schematic it sits 2 to 16 % low in f0.
-The extraction moves f0 down by a further 19 to 20 % at every corner. The peak of A/IN is the
-extracted cell's, and the schematic's peak at typ is 4.59.
+The row misses at every corner. The chain fit sizes the cells together against the summed group
+delay, so ap4 is not its own section of synth/cells.csv, and its schematic, which carries no
+wiring, sits 6 % low to 12 % high in f0. The extraction moves f0 down by a further 17 to 18 % at
+every corner. The peak of A/IN is the extracted
+cell's, and the schematic's peak at typ is 3.19.
 
 Note that signoff reports the row as missed on the schematic, because the bench's bias and load
 blocks (rail, gm_neg, vtlgen and outbuf) have no layout. ap4 itself is simulated from its
