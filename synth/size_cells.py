@@ -304,6 +304,22 @@ def fit_cell(f0, q, units, load, k_l0, wire, cap=0.5e-12):
     return p, y_in, float(np.max(error))
 
 
+def read_cell(name):
+    """Element values of a cell as its netlist gives them (a drawn cell is held at these)."""
+    text = (ROOT / "design" / f"{name}.sp").read_text()
+    k = dict(re.findall(r"^(X\w+) .* k=([0-9.]+)", text, flags=re.MULTILINE))
+    side = dict(re.findall(r"^(XC\w+) \S+ \S+ cap_cmim w=([0-9.]+)u", text, flags=re.MULTILINE))
+    names = {"k1": "Xgm1", "kx": "Xgx", "kqa": "Xgqa", "kqb": "Xgqb", "k2": "Xgm2", "k3": "Xgm3",
+             "kl0": "Xgl0", "kl1": "Xgl1", "kld": "Xgld"}
+    p = {key: float(k[inst]) for key, inst in names.items()}
+    p.update({key: mim_ff(float(side[inst])) * 1e-15 for key, inst in
+              (("c_a", "XCa"), ("c_b", "XCb"), ("c_hp", "XChp"))})
+    return p
+
+
+HELD = set()
+
+
 # CHAIN
 
 def buffer_y(units, k, f):
@@ -317,8 +333,13 @@ def size_all(units, f0s, qs, k_l0):
     load = outbuf_in
     fitted = [None] * 4
     for i in reversed(range(4)):
-        p, y_in, worst = fit_cell(f0s[i], qs[i], units, load, k_l0, WIRES[i])
-        fitted[i] = (p, worst)
+        if CELLS[i] in HELD:
+            p = read_cell(CELLS[i])
+            _, y_in = cell_network(p, units, FREQ, load, WIRES[i])
+            fitted[i] = (p, float("nan"))
+        else:
+            p, y_in, worst = fit_cell(f0s[i], qs[i], units, load, k_l0, WIRES[i])
+            fitted[i] = (p, worst)
         load = y_in
     return fitted
 
@@ -368,6 +389,12 @@ def chain_fit(fitted, units, f0s, qs, max_nfev=3000):
     x0 = np.concatenate([np.log([p[name] for name in NAMES]) for p, _ in fitted]
                         + [[math.log(np.mean(np.abs(start[inside]))), delay]])
     x0 = np.clip(x0, lower + 1e-9, upper - 1e-9)
+    # a held (drawn) cell keeps its values
+    for i, name in enumerate(CELLS):
+        if name in HELD:
+            x0[12 * i:12 * i + 12] = np.log([fitted[i][0][key] for key in NAMES])
+            lower[12 * i:12 * i + 12] = x0[12 * i:12 * i + 12] - 1e-9
+            upper[12 * i:12 * i + 12] = x0[12 * i:12 * i + 12] + 1e-9
     # The delay term joins only once the complex fit has converged: with it from the start the
     # fit stops near 80 ps, against under 30 ps in two steps (unit model, typ).
     x = x0
@@ -429,6 +456,8 @@ def main(argv=None):
     parser.add_argument("--cells-only", action="store_true", help="skip the fit of the whole chain")
     parser.add_argument("--extracted", action="append", default=[], metavar="CELL=NETLIST",
                         help="wire capacitance of a drawn cell from its extracted netlist")
+    parser.add_argument("--hold", action="append", default=[], metavar="CELL",
+                        help="keep a drawn cell at its netlist's values and fit the others around it")
     parser.add_argument("--write", action="store_true", help="rewrite design/ap1.sp to ap4.sp")
     args = parser.parse_args(argv)
     for bounds, items in ((UPPER, args.upper), (LOWER, args.lower), (CHAIN_UPPER, args.chain_upper)):
@@ -439,6 +468,7 @@ def main(argv=None):
             bounds[name] = float(value)
 
     WIRES[:] = [wire_estimates(name) for name in CELLS]
+    HELD.update(args.hold)
     for item in args.extracted:
         name, _, netlist = item.partition("=")
         if name not in CELLS:
@@ -466,7 +496,8 @@ def main(argv=None):
         print("chain model, chain fit: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
     if args.write:
         for name, (p, _) in zip(CELLS, fitted):
-            rewrite(name, p, args.pos_units)
+            if name not in HELD:
+                rewrite(name, p, args.pos_units)
     return 0
 
 

@@ -81,3 +81,11 @@ def test_extracted_wires_sum_every_capacitor_at_a_node(tmp_path):
     netlist.write_text("* ap4, extracted\n.subckt ap4 in out vbp vtl vdd vss\nX0 a x h h sg13_lv_pmos w=1u l=0.13u\n"
                        "Cw0 a b 6e-15\nCw1 a h 2e-14\nCw2 in vss 5e-15\nCw3 x vss 1e-15\n.ends\n")
     assert size_cells.extracted_wires(netlist) == pytest.approx((1e-15, 26e-15, 6e-15, 0.0, 5e-15))
+
+
+def test_read_cell_gives_the_netlist_values():
+    p = size_cells.read_cell("ap4")
+    text = (size_cells.ROOT / "design" / "ap4.sp").read_text()
+    assert f"Xgm1 x a h vss gm_neg k={p['k1']:.4g}" in text
+    assert set(p) == set(size_cells.NAMES)
+    assert 40e-15 < p["c_a"] < 80e-15
