@@ -160,6 +160,43 @@ DAC's span (codes 1 and 5) within 0.5 % of their targets, where they stopped at 
 its target, and slow_hot ends at code 55 (it was 46). The remaining tables of this section
 are from before the complement, when typ ended at code 21.
 
+That table was made with the previous unit (0.25 um devices). With the present unit (a 0.13 um
+PMOS), which gives about 8 % more gm at a given code, ``XMR`` in idac is 1.43 um instead of 1.54
+um so that the codes sit where they did. The same bench then reads (schematic, one run a corner):
+
+.. list-table:: cal bench with the complement and the present unit
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - signed_err_pct
+     - untrimmed_pct
+   * - typ
+     - 29
+     - -2.65
+     - -0.1
+   * - slow_cold
+     - 55
+     - -5.59
+     - -25.6
+   * - slow_hot
+     - 47
+     - -4.89
+     - -18.5
+   * - fast_cold
+     - 2
+     - -3.02
+     - +32.2
+   * - fast_hot
+     - 0
+     - -0.34
+     - +39.1
+
+Every code is inside the span, but the slow corners now balance 4 % further below their targets
+than with the previous unit, which has 45 % less output conductance. We have not separated the
+cause. A larger Csc would lift every corner by the same share, but the mismatch samples sat
+3.2 % above the nominal run with the previous unit, so the worst sample would then go over 4 %.
+
 All figures are from the schematic, one run at each corner, with the cal bench (``signoff sim
 ... cal --samples 0``), the vref bench, the clkgen_seq bench and the cmp bench.
 

@@ -194,16 +194,20 @@ findings below changed the architecture. The state of each fix is given after it
      - serious
      - Each cell is sized by ``synth/size_cells.py`` with the next stage's input admittance in
        its nodal model.
-       Open: the nodal fit ends 30, 45, 102 and 86 % off ap1 to ap4 with the measured gm_pos, and
-       still 27, 29, 25 and 15 % off with an ideal one. The output sum runs out first (its input
-       leg at its bound of 12 units in every cell), and the MIM at A and B sits at its 50 fF floor
-       (doc/gm_pos_bench.rst).
+       Changed: the unit's PMOS is 0.13 um long, which halves its input capacitance, and the fit
+       moves all four cells together against the product of the sections, with ap4's extracted
+       wiring counted (``size_cells.py --extracted``). The unit model reads 18 ps, 2.47 ns and
+       0.20 dB, and ``filt`` at typ read 42.6 ps, 2.64 ns and 0.68 dB with every cell schematic.
+       Open: with ap4 drawn and extracted the corners and the extracted chain are not closed
+       (doc/design_notes.rst, doc/cell_study.rst).
      - ``mag_ripple`` and ``gd_linearity`` at every corner, the cell bench.
    * - DR-20
      - A 100 ns input coupling droops 14 % of a step between 100 and 150 ns.
      - serious
-     - The coupled node is biased by a PMOS pseudo-resistor pair of tens of gigaohms (time
-       constant far over 15 us) and held at vcm while CAL_EN is high.
+     - The coupled node is biased from vcm through 7 Mohm of rhigh with 4 pF of coupling (28 us
+       at typ, 16 us at the low resistor and MIM corners and 85 C) and held at vcm while CAL_EN
+       is high. A PMOS pseudo-resistor pair of tens of gigaohms, built first, left the node 50 mV
+       above vcm from its leakage.
        Built.
      - ``stability`` at every corner.
    * - DR-21
@@ -244,7 +248,8 @@ findings below changed the architecture. The state of each fix is given after it
      - blocker
      - Node t is budgeted first and the remaining lag is compensated by a lead of MOS gate
        capacitance.
-       Open: residual -3.5 to +2.7 deg at the corners (gm_pos_ac).
+       Open: with the present unit and a 3.27 um lead the residual is -0.66 to +0.52 deg over the
+       five corners (gm_pos_ac, doc/cell_study.rst), against 0.5 deg.
      - gm_pos block bench with the MOS and MIM corners crossed, ``mag_ripple`` at every corner.
    * - DR-26
      - A trim conductance from t to a rail carries DC current and moves the rail's current.
@@ -316,5 +321,8 @@ findings below changed the architecture. The state of each fix is given after it
      - blocker
      - The replica is built of enough units at the cells' current density to match the cells
        within 1 % sigma.
-       Open: the replica is still one gm_pos unit.
+       Changed: a second gm_pos takes the other tap in every phase, so the replica's rail no
+       longer steps with the chop (it stepped 7 to 19 mV and moved the balance by up to 6 %); the
+       20 samples then read -1.42 to +3.26 % with the previous unit (cal). Open: the replica is
+       not built of enough units to match the cells within 1 % sigma.
      - ``cal_accuracy_mc``, ``gd_linearity_mc`` and ``mag_ripple_mc``.
