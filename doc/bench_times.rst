@@ -2,13 +2,16 @@ Bench times
 ===========
 
 The whole ``.ci/run`` from a clean clone (empty HOME, CI=true, under a folder with capitals) on
-commit 816bc5a took 55.2 minutes and 407 CPU-minutes (user time) on an 8-core machine. It ran the
-tests, signed off ``signoff/allpass4.toml`` (SIGNOFF OPEN) and ``signoff/ensdelayslope.toml``
-(SIGNOFF OPEN), and exited 0. Both times are over the 30 minutes and 200 CPU-minutes that the
-plan allows, and ``signoff/pending`` lists the miss as ``ci_time``. The per-bench minutes below
-are from the previous whole run (37.5 minutes, 276 CPU-minutes), before ap4's extraction entered
-every bench and before top ran its XSPICE devices at the default trtol, after which top took
-about 36 minutes a corner in the CI run.
+commit 8a15488 took 50.3 minutes and 354 CPU-minutes (user time) on an 8-core machine. It ran the
+tests and signed off both configurations; ``signoff/allpass4.toml`` ended SIGNOFF OPEN and
+``signoff/ensdelayslope.toml`` SIGNOFF FAIL, only because four rows of ``signoff/pending``
+(function_typ, gd_swing, gd_swing_mc and stability) were met in that run and had to go, which
+the commit after it does. The run before, on commit 816bc5a, took 55.2 minutes and 407
+CPU-minutes. Both are over the 30 minutes and 200 CPU-minutes that the plan allows, and
+``signoff/pending`` lists the miss as ``ci_time``. top took about 38 minutes a corner and ran
+alongside the other benches, so it sets the wall time. The per-bench minutes below are from an
+earlier whole run (37.5 minutes, 276 CPU-minutes), before ap4's extraction entered every bench
+and before top ran its XSPICE devices at the default trtol.
 
 .. list-table::
    :header-rows: 1

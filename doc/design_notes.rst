@@ -44,6 +44,14 @@ Revised cells
   at x, a, b, out and in from its extracted netlist, and the cells were refitted with it (unit
   model 18.3 ps, 2.47 ns, 0.20 dB) and ap4 drawn again. The wiring at gm_pos's node t (38 fF) is
   not in the fit, because the unit measurement of gm_pos has no such node.
+- **ap4 drawn again at the refitted sizes (fixed).** Eight C_hp units would have been 5.045 um
+  each, which at the 7 um pitch brings the x plate within Metal5 spacing of the dummies, so C_hp is
+  nine units of 4.755 um. A single 232-finger header row would have been 207 um wide against
+  146 um for the decoupling rows, so the header is two stacked rows. The redrawn cell carries
+  105 fF at a and 58 fF at gm_pos's node t, against the 80 and 38 fF that the refit was given,
+  because Gm1 grew from 34 to 51 PMOS fingers. ap1 to ap3 were then fitted once more around the
+  drawn ap4 held at its values (``size_cells.py --extracted ap4=NETLIST --hold ap4``; unit model
+  16.7 ps, 2.48 ns, 0.18 dB), which needs no new drawing.
 - **Metal1 area in the drawn ap4 (fixed).** Five shapes broke M1.d (under 0.09 um2): the gate bars
   of single 0.13 um PMOS gates and short drain strips of the narrowest fingers. The gate-bar
   Metal1 is at least 0.36 um wide, and strips shorter than that get a 0.45 um pad.

@@ -28,14 +28,18 @@ of its own, one current-source header and rail per cell, a segmented DAC that ho
 the headers' drain voltage, a positive transconductor loaded by an inverter of its own kind with a
 gain-trim loop, the trial sequence in the logic, a two-phase clock generator and a replica whose
 switched-capacitor resistor swaps its plates. The calibration runs in 33.8 cycles, and the loop
-deck and the whole circuit find the same code. ap4 is drawn (`layout/ap4.py`, doc/ap4_layout.rst),
+deck and the whole circuit find the same code at four of the five corners (slow_cold: 55 against 47). ap4 is drawn (`layout/ap4.py`, doc/ap4_layout.rst),
 clean in DRC and matched in LVS, and every bench simulates its extraction.
 
-The filter itself does not yet reach its pole set. The nodal fit of the cells from measured unit
-data stays 15 to 30 % off each section even with an ideal gm_pos, because the units' own
-capacitance and output conductance at A, B and the output sum exceed what the sections allow
-(doc/gm_pos_bench.rst, doc/design_notes.rst). Every row that misses is listed, with its figure,
-in `signoff/pending`.
+The filter now reaches its pole set at typ. The unit's PMOS is 0.13 um long, which halves its
+input capacitance, the cells are fitted together as a chain from measured unit data with the drawn
+ap4's extracted wiring counted (`synth/size_cells.py`, doc/cell_study.rst), inbuf's coupled node
+is biased through rhigh so that it sits at vcm, and the replica carries a complement that keeps
+its rail still over the chop. The whole circuit meets its function row at typ and the fast
+corners, the step response settles at every corner, and the group-delay swing holds at every
+corner and sample. Linearity, ripple away from typ, the envelope delay, and calibration at the
+slow corners and under mismatch still miss; every row that misses is listed, with its figure, in
+`signoff/pending`.
 
 ## Results
 
@@ -45,26 +49,29 @@ clean-clone CI run recorded in `doc/bench_times.rst`, unless the run column says
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typ: delay rise, 0.15 to 0.6 GHz bursts | at least 1.7 ns | -6.14 ns at typ (missed) | top, whole circuit, SAR acting, code 22 |
-| function | at least 1.7 ns | -5.14 to -6.14 ns (missed) | top at the five corners |
+| function_typ: delay rise, 0.15 to 0.6 GHz bursts | at least 1.7 ns | 1.87 ns at typ | top, whole circuit, SAR acting, code 29 |
+| function | at least 1.7 ns | 2.70 and 2.91 ns at fast_cold and fast_hot; 0.85 and 1.56 ns at slow_cold and slow_hot (missed) | top at the five corners |
 | cal_cycles: reset release to CAL_DONE | at most 40 | 33.76 cycles at every corner | top |
-| power: all supplies, calibrated | at most 12 mW | 4.26 mW at typ | top |
-| gd_linearity | at most 80 ps | 7784 ps at typ, worst 11877 ps at slow_cold (missed) | filt |
-| gd_swing | at least 2.0 ns | -8.46 ns at typ, -6.00 to -11.02 ns (missed) | filt |
-| mag_ripple | at most 3 dB | 22.7 dB at typ, worst 29.6 dB at slow_cold (missed) | filt |
-| cal_accuracy: replica Gm/C against target | at most 4 % | 1.22 % at typ, 2.00 % at slow_cold, 0.64 % at slow_hot; 6.10 and 9.36 % at fast_cold and fast_hot, at code 0 (missed) | cal |
-| cal_accuracy_mc | at most 4 % | 0.20 to 6.05 %, 5 of 20 samples over (missed) | cal, 20 samples |
+| power: all supplies, calibrated | at most 12 mW | 4.39 mW at typ | top |
+| gd_linearity | at most 80 ps | 182 ps at typ, 112 to 182 ps (missed) | filt |
+| gd_linearity_mc | at most 80 ps | 57 to 270 ps (missed) | filt, 10 samples |
+| gd_swing | at least 2.0 ns | 2.68 ns at typ, 2.09 to 3.21 ns | filt |
+| gd_swing_mc | at least 2.0 ns | 2.02 to 2.88 ns | filt, 10 samples |
+| mag_ripple | at most 3 dB | 2.74 dB at typ, 1.94 dB at fast_cold; 4.10 to 6.76 dB elsewhere (missed) | filt |
+| mag_ripple_mc | at most 3 dB | 1.53 to 4.15 dB, 5 of 10 over (missed) | filt, 10 samples |
+| cal_accuracy: replica Gm/C against target | at most 4 % | 2.65 % at typ, 3.02 and 0.34 % at fast_cold and fast_hot; 5.59 and 4.89 % at slow_cold and slow_hot (missed) | cal |
+| cal_accuracy_mc | at most 4 % | 0.18 to 6.48 %, 3 of 20 over (missed) | cal, 20 samples |
 | cmp_offset: sigma of 30 samples | at most 2 mV | 1.13 mV | cmp |
-| envelope_delay | at most 150 ps | 124.7 ps at typ, worst 393.0 ps at slow_cold (missed) | env |
-| stability: output 100 to 150 ns after a step | at most 1 % | 5.35 % at typ, worst 5.89 % at slow_cold (missed) | stab |
+| envelope_delay | at most 150 ps | 659 ps at typ, 316 to 971 ps (missed) | env |
+| stability: output 100 to 150 ns after a step | at most 1 % | 0.62 % at typ, worst 0.79 % at fast_cold | stab |
 | startup: reference 1 us after the ramp | at most 2 % | 0.040 % worst (slow_hot) | start |
-| vref_stability: phase margin | at least 60 deg | 65.1 deg worst (fast_cold) | vref |
-| vtl_loop_pm (own row) | at least 60 deg | 77.8 deg worst (slow_cold) | vtl_loop |
-| idac_loop_pm (own row) | at least 60 deg | 66.0 deg worst (slow_hot) | idac_loop |
-| allpass4: ap4_f0 | within 3 % | -61.8 to -66.3 % (missed) | ap4_ac, ap4 extracted, `signoff run signoff/allpass4.toml` |
+| vref_stability: phase margin | at least 60 deg | 65.2 deg worst (fast_cold) | vref |
+| vtl_loop_pm (own row) | at least 60 deg | 85.0 deg worst (slow_cold) | vtl_loop |
+| idac_loop_pm (own row) | at least 60 deg | 68.8 deg worst (slow_hot) | idac_loop |
+| allpass4: ap4_f0 | within 3 % | -8.2 to -22.2 % (missed) | ap4_ac, ap4 extracted, `signoff run signoff/allpass4.toml` |
 
-ap4 is clean in DRC and matched in LVS (`signoff/allpass4.toml`), 25887 um2. The crossing runs
-are in doc/crossings.rst. The model, the logic's bench and reset test, the stock flow and the
+ap4 is clean in DRC and matched in LVS (`signoff/allpass4.toml`), 23979 um2. The crossing runs
+in doc/crossings.rst were made before the unit and the cells changed. The model, the logic's bench and reset test, the stock flow and the
 model and logic faults are not built yet (`signoff/pending`).
 
 ## Use
