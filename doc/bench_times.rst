@@ -6,7 +6,9 @@ commit 8a15488 took 50.3 minutes and 354 CPU-minutes (user time) on an 8-core ma
 tests and signed off both configurations; ``signoff/allpass4.toml`` ended SIGNOFF OPEN and
 ``signoff/ensdelayslope.toml`` SIGNOFF FAIL, only because four rows of ``signoff/pending``
 (function_typ, gd_swing, gd_swing_mc and stability) were met in that run and had to go, which
-the commit after it does. The run before, on commit 816bc5a, took 55.2 minutes and 407
+the commit after it does. The clean-clone run on that commit (d9df06d) then ended SIGNOFF
+OPEN for both configurations and exited 0, in 52.7 minutes and 365 CPU-minutes, with the same
+figures. The run before, on commit 816bc5a, took 55.2 minutes and 407
 CPU-minutes. Both are over the 30 minutes and 200 CPU-minutes that the plan allows, and
 ``signoff/pending`` lists the miss as ``ci_time``. top took about 38 minutes a corner and ran
 alongside the other benches, so it sets the wall time. The per-bench minutes below are from an

@@ -52,6 +52,12 @@ Revised cells
   because Gm1 grew from 34 to 51 PMOS fingers. ap1 to ap3 were then fitted once more around the
   drawn ap4 held at its values (``size_cells.py --extracted ap4=NETLIST --hold ap4``; unit model
   16.7 ps, 2.48 ns, 0.18 dB), which needs no new drawing.
+- **Swing at node A (open).** The chain fit gives Gm1 more gain than the sections need and takes
+  it back in the output sum, so |A/IN| peaks at about 4.5 and node A swings about 450 mVpp for the
+  100 mVpp input, against the 60 mV rule. env reads 659 ps at typ with the envelope 0.66 ns early
+  (clean-clone CI run on 8a15488), where the previous cells read 125 ps, and compression at A is
+  the likely cause. Holding the peak at 1.5 in the fit (a scratch copy) gave 59.7 ps and 2.25 dB
+  at code 16 but 78.7 ps at code 25, and raised the rail units from 302 to 780.
 - **Metal1 area in the drawn ap4 (fixed).** Five shapes broke M1.d (under 0.09 um2): the gate bars
   of single 0.13 um PMOS gates and short drain strips of the narrowest fingers. The gate-bar
   Metal1 is at least 0.36 um wide, and strips shorter than that get a 0.45 um pad.
