@@ -304,16 +304,19 @@ def fit_cell(f0, q, units, load, k_l0, wire, cap=0.5e-12):
     return p, y_in, float(np.max(error))
 
 
+# the netlist line of each element
+UNIT_LINES = {"kx": "Xgx", "k1": "Xgm1", "kqa": "Xgqa", "k2": "Xgm2", "kqb": "Xgqb", "k3": "Xgm3",
+              "kl0": "Xgl0", "kl1": "Xgl1", "kld": "Xgld"}
+MIM_LINES = {"c_a": "XCa", "c_b": "XCb", "c_hp": "XChp"}
+
+
 def read_cell(name):
     """Element values of a cell as its netlist gives them (a drawn cell is held at these)."""
     text = (ROOT / "design" / f"{name}.sp").read_text()
     k = dict(re.findall(r"^(X\w+) .* k=([0-9.]+)", text, flags=re.MULTILINE))
     side = dict(re.findall(r"^(XC\w+) \S+ \S+ cap_cmim w=([0-9.]+)u", text, flags=re.MULTILINE))
-    names = {"k1": "Xgm1", "kx": "Xgx", "kqa": "Xgqa", "kqb": "Xgqb", "k2": "Xgm2", "k3": "Xgm3",
-             "kl0": "Xgl0", "kl1": "Xgl1", "kld": "Xgld"}
-    p = {key: float(k[inst]) for key, inst in names.items()}
-    p.update({key: mim_ff(float(side[inst])) * 1e-15 for key, inst in
-              (("c_a", "XCa"), ("c_b", "XCb"), ("c_hp", "XChp"))})
+    p = {key: float(k[inst]) for key, inst in UNIT_LINES.items()}
+    p.update({key: mim_ff(float(side[inst])) * 1e-15 for key, inst in MIM_LINES.items()})
     return p
 
 
@@ -419,13 +422,12 @@ def in_place_error(cells, units, index, f0, q):
 def rewrite(name, p, pos_units):
     path = ROOT / "design" / f"{name}.sp"
     text = path.read_text()
-    values = {"Xgx": p["kx"], "Xgm1": p["k1"], "Xgqa": p["kqa"], "Xgm2": p["k2"], "Xgqb": p["kqb"],
-              "Xgm3": p["k3"], "Xgl0": p["kl0"], "Xgl1": p["kl1"], "Xgld": p["kld"]}
+    values = {inst: p[key] for key, inst in UNIT_LINES.items()}
     for inst, k in values.items():
         text, count = re.subn(rf"^({inst} .* k=)[0-9.]+", lambda m: f"{m.group(1)}{k:.4g}", text, flags=re.MULTILINE)
         if count != 1:
             raise RuntimeError(f"{path}: no single line for {inst}")
-    for inst, c in {"XCa": p["c_a"], "XCb": p["c_b"], "XChp": p["c_hp"]}.items():
+    for inst, c in {inst: p[key] for key, inst in MIM_LINES.items()}.items():
         side = mim_side(c * 1e15)
         text, count = re.subn(rf"^({inst} \S+ \S+ cap_cmim) w=[0-9.]+u l=[0-9.]+u",
                               lambda m: f"{m.group(1)} w={side:.3f}u l={side:.3f}u", text, flags=re.MULTILINE)
