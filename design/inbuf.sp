@@ -6,7 +6,8 @@ Xrail vbp h vdd vss rail units=24
 
 * INPUT COUPLING
 * The coupled node g is biased from vcm through a long rhigh resistor, so the coupling time
-* constant is 28 us at typ and 16 us with the resistor and MIM at their low corners and 85 C.
+* constant is 28 us at typ and 16 us with the resistor and MIM at their low corners and 85 C
+* (from the kit's sheet resistance, temperature coefficient and MIM corner, not simulated).
 * Back-to-back PMOS pseudo-resistors of tens of gigaohms left g about 50 mV above vcm in the
 * operating point, from the leakage at g, and that offset ran down the DC-coupled cells. Because
 * the bias is slow, g is held at vcm by a transmission gate while hold (CAL_EN) is high, so it

@@ -97,7 +97,8 @@ Cw_dump dump vss 5f
 * (loop deck with an ideal transconductor). The replica delivers about 7 %
 * more charge in a trial than its operating-point Gm times dV gives. Csc and
 * the slope units are 23 % larger than 18 f Csc = 0.2515 mS asks, which puts
-* the balance at typ between codes 31 and 32, just below the 0.25 mS target.
+* the balance at typ between codes 31 and 32 with the previous unit, just below
+* the 0.25 mS target (code 29 with the present unit, doc/calibration_notes.rst).
 XCsc top bot cap_cmim w=20.93u l=20.93u
 XCa ta ba cap_cmim w=3.88u l=3.88u
 XCb tb bb cap_cmim w=4.06u l=4.06u

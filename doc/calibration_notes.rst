@@ -162,7 +162,8 @@ are from before the complement, when typ ended at code 21.
 
 That table was made with the previous unit (0.25 um devices). With the present unit (a 0.13 um
 PMOS), which gives about 8 % more gm at a given code, ``XMR`` in idac is 1.43 um instead of 1.54
-um so that the codes sit where they did. The same bench then reads (schematic, one run a corner):
+um so that the codes sit where they did. The same bench then reads (schematic, one run a corner
+on the tree of commit 79fbb9c, and the same in the clean-clone CI run on 8a15488):
 
 .. list-table:: cal bench with the complement and the present unit
    :header-rows: 1

@@ -30,9 +30,12 @@ Revised cells
   50 mV above vcm in the operating point, from the leakage at that node into the PMOS
   pseudo-resistors of tens of gigaohms. The output sums' input legs are DC-coupled, so the offset
   ran down the chain and the cell outputs alternated between 0.29 and 0.45 V; ``filt`` at typ read
-  960 ps where the same cells read 59 ps with the node held at vcm. The node is now biased from
+  960 ps where the same cells read 59 ps with the node held at vcm (schematic, the cells bench's AC
+  deck run by hand with CAL_EN high, on the tree of commit a682d87). The node is now biased from
   vcm through 7 Mohm of rhigh with 4 pF of coupling (28 us at typ, 16 us at the low resistor and
-  MIM corners and 85 C).
+  MIM corners and 85 C, worked out from the kit's model values, not simulated). ``filt`` at typ
+  then read 42.6 ps, 2.64 ns and 0.68 dB with every cell schematic (``signoff sim ... filt
+  --corner typ --schematic`` on commit 456fc8d).
 - **Damping diodes below the kit's minimum (fixed).** The chain fit put most damping diodes at
   its floor of 0.05 units, a 0.10 um NMOS that the kit cannot draw. The floor is now 0.08 units,
   the kit's smallest (0.15 um NMOS); in the unit model that moved the chain from 17.0 to 17.6 ps
@@ -40,7 +43,7 @@ Revised cells
 - **The drawn ap4 sat 19 to 20 % low in f0 (fixed by a refit).** ap4's first drawing at the
   chain-fitted sizes carried 80 fF of wiring at a and 44 fF at b, against about 52 fF of MIM
   each, so its extraction moved f0 down 19 to 20 % at every corner and ``filt`` at typ read
-  1521 ps. ``size_cells.py --extracted ap4=NETLIST`` now takes a drawn cell's wire capacitance
+  1521 ps (``signoff sim ... filt --corner typ``, ap4 extracted, commit f03c240). ``size_cells.py --extracted ap4=NETLIST`` now takes a drawn cell's wire capacitance
   at x, a, b, out and in from its extracted netlist, and the cells were refitted with it (unit
   model 18.3 ps, 2.47 ns, 0.20 dB) and ap4 drawn again. The wiring at gm_pos's node t (38 fF) is
   not in the fit, because the unit measurement of gm_pos has no such node.

@@ -197,7 +197,8 @@ findings below changed the architecture. The state of each fix is given after it
        Changed: the unit's PMOS is 0.13 um long, which halves its input capacitance, and the fit
        moves all four cells together against the product of the sections, with ap4's extracted
        wiring counted (``size_cells.py --extracted``). The unit model reads 18 ps, 2.47 ns and
-       0.20 dB, and ``filt`` at typ read 42.6 ps, 2.64 ns and 0.68 dB with every cell schematic.
+       0.20 dB, and ``filt`` at typ read 42.6 ps, 2.64 ns and 0.68 dB with every cell schematic
+       (``signoff sim --schematic`` on commit 456fc8d, before the refit around ap4's extraction).
        Open: with ap4 drawn and extracted the corners and the extracted chain are not closed
        (doc/design_notes.rst, doc/cell_study.rst).
      - ``mag_ripple`` and ``gd_linearity`` at every corner, the cell bench.
