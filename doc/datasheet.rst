@@ -47,15 +47,17 @@ Pins
 Reset and calibration
 ---------------------
 
-RST_N must stay low for at least 2 us after VDD has reached 1.14 V. In that time the
-constant-gm reference settles to 0.1 % (``start`` bench: 0.005 % error 1 us after a 100 ns ramp
-at typ) and the references settle after their decoupling capacitors charge. The settling of the
-revised references from a supply ramp has not been run yet. A release before that lets the first decisions
-of the search use an unsettled bias, which no later decision can undo.
+RST_N must stay low for at least 2 us after VDD has reached its final value. At slow_cold that
+is not enough: vtl is still settling then, and a calibration released at 2 us ends on a lower
+code than one after a longer reset. The constant-gm reference settles to 0.1 % well within the
+minimum (``start`` bench: 0.005 % error 1 us after a 100 ns ramp at typ). A release before the
+references have settled lets the first decisions of the search use an unsettled bias, which no
+later decision can undo.
 
 After the release the logic synchronises the reset (two cycles), asserts CAL_EN and tests the six
 code bits from the MSB. Each bit takes five cycles: one settle cycle, in which the hold capacitors
 are reset while the new code is applied, and four of integration in the order P N N P. The
 comparator decides in the settle cycle of the next bit. CAL_DONE rises 33.8 cycles after the
 release (``top`` at typ, 33.759 cycles), within the 40 that the specification allows. A change of
-SLOPE1:0 takes effect at the next reset.
+SLOPE1:0 takes effect at the next reset. The figures hold at the supply and temperature at which
+the calibration ran. After a change of either, RST_N must be pulsed to calibrate again.

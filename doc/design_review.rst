@@ -141,8 +141,8 @@ the shortest run that shows it.
      - The start-up row allows the reference 1 us to settle, but the search decides the MSB
        280 ns after an early reset release and cannot undo it.
      - serious
-     - Fixed. RST_N must stay low for at least 2 us after the supply is valid
-       (``doc/datasheet.rst``), and the top bench releases it exactly then.
+     - Fixed at every corner but slow_cold (DR-35). RST_N must stay low for at least 2 us after
+       the supply is valid (``doc/datasheet.rst``), and the top bench releases it exactly then.
      - ``top`` (run at typ), ``startup``.
 
 Review of the first cut
@@ -329,3 +329,9 @@ findings below changed the architecture. The state of each fix is given after it
        20 samples then read -1.42 to +3.26 % with the previous unit (cal). Open: the replica is
        not built of enough units to match the cells within 1 % sigma.
      - ``cal_accuracy_mc``, ``gd_linearity_mc`` and ``mag_ripple_mc``.
+   * - DR-35
+     - At slow_cold vtl settles 3 us after a supply ramp, so a 2 us reset ends on a lower code. A
+       held code misses 2.0 ns once temperature or supply moves.
+     - serious
+     - The datasheet gives both limits.
+     - ``doc/datasheet.rst``

@@ -84,9 +84,8 @@ model and logic faults are not built yet (`signoff/pending`).
 and Q in place, and `make stepcheck` runs env and top with the time step halved. `make layout`
 draws ap4 into build/gds/ (the benches simulate its extraction, so the sign-off targets build it
 first), and `make crossings` runs each block's shortest bench once at the crossed corners, outside
-CI, and rewrites the tables of doc/crossings.rst. RST_N must stay
-low for at least 2 us after the supply is valid, so that the bias, the DAC and the references have
-settled before the first trial (doc/datasheet.rst).
+CI, and rewrites the tables of doc/crossings.rst. The reset that a calibration needs, and when
+to calibrate again, are given in doc/datasheet.rst.
 
 ## Sign-off
 
