@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""cal: the replica loop with the logic acting, then the replica's Gm at the code it found.
+"""cal: the whole circuit's calibration with the logic acting, then the replica's Gm at the code it found.
 
 Both runs place the cal_loop level with the same instances in the same order,
 so a mismatch sample draws the same devices in each.
@@ -106,6 +106,7 @@ def main():
         "pn_cm_max_mv": 1e3 * max(abs(run["cm_max"]), abs(run["cm_min"])),
         "p_swing_mv": 1e3 * max(abs(run["p_max"]), abs(run["p_min"])),
         "n_swing_mv": 1e3 * max(abs(run["n_max"]), abs(run["n_min"])),
+        "vtl_reset_drift_mv": run["vtl_reset_drift_mv"],
         "loop_wall_s": run["run_wall_s"],
         "loop_cpu_s": run["run_cpu_s"],
     })

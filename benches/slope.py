@@ -25,7 +25,7 @@ def steps(nominal, up, down):
 def main():
     figures = {}
     for slope in ("00", "01", "10"):
-        code, _ = calibration.calibrate(slope, name=f"cal_loop_{slope}")
+        code, _ = calibration.calibrate(slope, name=f"cal_core_{slope}")
         freq, transfer = filt.measure(code, slope, name=f"slope_ac_{slope}")
         figures[slope] = groupdelay.band_figures(freq, transfer)
         figures[slope]["code"] = code

@@ -20,20 +20,36 @@ Vvss vss 0 0
 
 * CLOCK AND RESET
 Vclk clk_s 0 pulse(0 {vddd} {tclk0} 200p 200p {tclk/2-200p} {tclk})
-Rclk clk_s clk 50
+Rclk clk_s clk_in 50
 Vrst rst_s 0 pwl(0 0 {tramp+trst} 0 {tramp+trst+200p} {vddd})
 Rrst rst_s rst_n 50
 
 * The command benches take the block below, up to its blank line, from this deck.
 * CALIBRATION LOGIC
+* CLK reaches the core and the logic through a clock buffer, and every logic output reaches
+* its pin through a kit buffer that stands for the output stage of its flop. d_cosim's own
+* default of 1 ns moved the steering after phi1, so the model adds 0.3 ns, the upper end of a
+* kit flop's clock-to-output (0.19 to 0.36 ns in the typical library).
+Xbclk clk clk_in vddd vss sg13g2_buf_2
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p
 .model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
-* The logic's outputs follow the clock by a flop's clock-to-output, 0.19 to 0.36 ns in the
-* kit's typical library. d_cosim's default of 1 ns moved the steering after phi1.
 .model sar d_cosim simulation="ivlng" delay=0.3n sim_args=["$ROOT/build/rtl/cal_sar_cosim"]
 Ain [clk rst_n cmp_out] [dclk drst dcmp] to_logic
 Asar [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] sar
-Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [d5 d4 d3 d2 d1 d0 cal_en cal_done settle sel_p sel_n chop strobe] to_pins
+Aout [dd5 dd4 dd3 dd2 dd1 dd0 den ddone dset dselp dseln dchop dstr] [q5 q4 q3 q2 q1 q0 qen qdone qset qselp qseln qchop qstr] to_pins
+Xq5 d5 q5 vddd vss sg13g2_buf_1
+Xq4 d4 q4 vddd vss sg13g2_buf_1
+Xq3 d3 q3 vddd vss sg13g2_buf_1
+Xq2 d2 q2 vddd vss sg13g2_buf_1
+Xq1 d1 q1 vddd vss sg13g2_buf_1
+Xq0 d0 q0 vddd vss sg13g2_buf_1
+Xqen cal_en qen vddd vss sg13g2_buf_1
+Xqdone cal_done qdone vddd vss sg13g2_buf_1
+Xqset settle qset vddd vss sg13g2_buf_1
+Xqselp sel_p qselp vddd vss sg13g2_buf_1
+Xqseln sel_n qseln vddd vss sg13g2_buf_1
+Xqchop chop qchop vddd vss sg13g2_buf_1
+Xqstr strobe qstr vddd vss sg13g2_buf_1
 
 * STIMULUS
 * Triangular envelopes, 100 ns wide, on 0.15 and 0.6 GHz carriers, 100 mVpp

@@ -95,12 +95,12 @@ def test_a_missing_figure_in_the_shared_run_fails(setting, monkeypatch):
         spice.run_shared("cal_loop", "tran 1n 10n\n", expect=("cal_cycles",))
 
 
-def test_loop_deck_takes_the_logic_of_the_whole_circuit():
+def test_calibration_deck_takes_the_logic_of_the_whole_circuit():
     import calibration
     block = calibration.logic()
     top = (spice.ROOT / "benches" / "top.sp").read_text()
     assert block in top
     assert '.model sar d_cosim' in block and block.count("\nA") == 3
     body = calibration.LOGIC.format(logic=block, t_clock=0, high=0, period=0, t_release=0, t_edge=0, t_step=0,
-                                    t_stop=0, done_level=0, p="p", n="n", vcm="v")
+                                    t_stop=0, done_level=0, p="p", n="n", vcm="v", vtl="t", t_settled=0)
     assert block in body
