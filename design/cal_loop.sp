@@ -13,7 +13,11 @@ Xbset settleb settle vddd vss sg13g2_buf_2
 Xbselp selpb sel_p vddd vss sg13g2_buf_2
 Xbseln selnb sel_n vddd vss sg13g2_buf_2
 Xbchop chopb chop vddd vss sg13g2_buf_2
-Xbstr strobeb strobe vddd vss sg13g2_buf_2
+* The comparator fires about 1 ns after the steering opens, so the steering's own charge
+* on P or N has settled when it decides.
+Xdstr1 strobem strobe vddd vss sg13g2_dlygate4sd3_1
+Xdstr2 strobed strobem vddd vss sg13g2_dlygate4sd3_1
+Xbstr strobeb strobed vddd vss sg13g2_buf_2
 Xbcmp cmp_out cmpp vddd vss sg13g2_buf_2
 
 * BIAS AND DAC

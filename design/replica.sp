@@ -98,7 +98,8 @@ Cw_dump dump vss 5f
 * more charge in a trial than its operating-point Gm times dV gives. Csc and
 * the slope units are 23 % larger than 18 f Csc = 0.2515 mS asks, which puts
 * the balance at typ between codes 31 and 32 with the previous unit, just below
-* the 0.25 mS target (code 29 with the present unit, doc/calibration_notes.rst).
+* the 0.25 mS target (the whole circuit finds code 33 at typ with the present
+* unit, +1.0 %, doc/calibration_notes.rst).
 XCsc top bot cap_cmim w=20.93u l=20.93u
 XCa ta ba cap_cmim w=3.88u l=3.88u
 XCb tb bb cap_cmim w=4.06u l=4.06u
@@ -143,27 +144,26 @@ Cw_xt xt vss 2f
 Cw_xb xb vss 2f
 
 * HOLD CAPACITORS AND RESET
-* 2.5 pF each, 4.5 Csc. Reset takes phi2 of the settle cycle, after the
-* comparator has decided on its first edge, and stays on while the clock is
-* stopped. P and N are reset to the dump diode, the output's own rest level,
-* so the reset charge never reaches vcm, vref or the input ladder's centre.
-* They need not reach that level, only each other.
+* 2.5 pF each, 4.5 Csc. P and N are reset to the dump diode, the output's own rest level,
+* so the reset charge never reaches vcm, vref or the input ladder's centre, and shorted to
+* each other through a wide gate so that their difference falls to 0.1 % of the last
+* trial's within phi2 at slow_cold.
 XChp p vss cap_cmim w=40.5u l=40.5u
 XChn n vss cap_cmim w=40.5u l=40.5u
-XMrp1 p settle rp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrp2 rp phi2 dump vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrn1 n settle rn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMrn2 rn phi2 dump vss sg13_lv_nmos w=4u l=0.13u ng=2
-
-* P to N short
-* The dump diode sets only the common mode. The difference must fall to 0.1 %
-* of the last trial's within the 19 ns of phi2 at slow_cold, or the next
-* decision inherits it, so P and N are shorted through wide switches of
-* their own (about 2 ns with 2.5 pF on each side).
-XMs1 p settle sx vss sg13_lv_nmos w=32u l=0.13u ng=16
-XMs2 sx phi2 n vss sg13_lv_nmos w=16u l=0.13u ng=8
-XMs2q sx phi2n n vdd sg13_lv_pmos w=32u l=0.13u ng=16
-Cw_sx sx vss 5f
+XMrp p rs dump vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrn n rs dump vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMs p rs n vss sg13_lv_nmos w=16u l=0.13u ng=8
+XMsq p rsn n vdd sg13_lv_pmos w=32u l=0.13u ng=16
 Cw_p p vss 10f
 Cw_n n vss 10f
+
+* RESET GATE
+* Every switch on P and N but the steering opens and closes on rs, which is high only in
+* phi2 of the settle cycle, so nothing but the steering moves P or N near the strobe, and
+* the short's charge goes to both sides alike. settle is delayed first, because phi2 of
+* the last integration cycle falls only about 0.4 ns after the clock edge that raises it.
+Xsd1 settlem settle vdd vss sg13g2_dlygate4sd3_1
+Xsd2 settled settlem vdd vss sg13g2_dlygate4sd3_1
+Xrsn rsn settled phi2 vdd vss sg13g2_nand2_1
+Xrs rs rsn vdd vss sg13g2_inv_1
 .ends replica

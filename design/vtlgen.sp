@@ -1,7 +1,10 @@
 .subckt vtlgen vbp vcm vtl vdd vss
 
 * RAIL
-XH vbp vr vdd vss rail units=10.8  ; the units below, at the cells' current density
+* A header of its own with a small decoupling capacitor, so the test stages follow a code
+* step within the settle cycle, as the replica does. A 52 pF rail took about 60 ns.
+XH vr vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=22  ; 10.8 rail units, the stages below at the cells' current density
+XDH vss vr vss vss sg13_lv_nmos w=20u l=10u ng=2  ; about 2.5 pF
 
 * TEST LEVELS
 * vcm +/- 15 mV from matched source and sink currents through a resistor pair centred

@@ -56,9 +56,10 @@ and before top ran its XSPICE devices at the default trtol.
      - 0.1 or less
      - one short transient or AC
 
-Every command bench starts with the calibration transient of the loop deck, which takes 140 to
-167 s of CPU at typ and slow_cold (``cal`` with ``--samples 0``), against the plan's 2 minutes.
-Within one signoff run the benches now share that transient (``spice.run_shared``). The first
+Every command bench starts with the calibration transient of the whole core, released from a
+settled reset, which takes 320 to 350 s of CPU at the five corners (``cal`` with ``--samples 0``,
+run beside nine others on 8 cores), against 140 to 167 s for the loop deck alone that the benches
+used before. Within one signoff run the benches now share that transient (``spice.run_shared``). The first
 bench to need it at a corner and sample runs it, and the others wait for its figures and copy its
 deck and log into their own folders beside a ``.shared`` file that names the run. The key is a
 digest of every text that ngspice reads (header, cells, kit cells, init file, deck and the logic's

@@ -95,7 +95,53 @@ stepped by 7 to 19 mV between the phases (see the failures below).
 Results
 -------
 
-The table below is from the schematic with the complement in place, one run at each corner
+The cal and filt benches calibrate the whole core from a settled reset, with the logic acting
+and the reset gate and later strobe in the replica loop. One run of both at each corner
+(``signoff sim signoff/ensdelayslope.toml filt cal --samples 0``, schematic with ap4
+extracted, on the tree that added the reset gate) reads:
+
+.. list-table:: cal and filt, whole-core calibration
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - signed_err_pct
+     - Swing (ns)
+   * - typ
+     - 33
+     - +0.99
+     - 2.47
+   * - slow_cold
+     - 59
+     - -1.92
+     - 1.94
+   * - slow_hot
+     - 53
+     - +1.15
+     - 1.88
+   * - fast_cold
+     - 5
+     - +0.20
+     - 3.19
+   * - fast_hot
+     - 0
+     - -0.47
+     - 3.21
+
+The calibration is within 2 % at every corner, but at the slow corners the swing at that code
+misses 2.0 ns. The cal bench's operating points put the exact balance at about code 61 at
+slow_cold (-1.0 % at code 60), where the swing would be lower still, so the miss is not the
+calibration's error. The cells run fast against the target there: their nodes are mostly device
+capacitance, while the target follows the MIM, which is 10 % up at the wcs corner.
+
+The replica's new devices move every later mismatch draw, so the filter's samples in the product
+netlist are not those of earlier runs. For a like-for-like check, copies of the core with the
+filter placed ahead of the loop (so both draw the same filter devices) ran filt with 10 samples
+at typ, before and after the reset gate. Each sample landed 2 to 4 codes higher after it, the
+worst linearity fell from 1135 to 874 ps and the worst ripple from 4.92 to 4.66 dB, and the
+lowest swing fell from 2.09 to 1.96 ns (sample 8), the same fault as at the slow corners.
+
+The tables that follow record earlier states of the loop. The first is from the schematic with the complement in place, one run at each corner
 with the cal bench (``signoff sim ... cal --samples 0``), and the mismatch row from the cal bench
 at typ with samples 1 to 20.
 
@@ -300,6 +346,9 @@ do not yet agree there (an open item of the loop's accuracy, below), and rise_ns
 was added. The codes are the same, and P - N at the last
 decision moves by 1.1 mV at typ and 0.2 mV at slow_cold, about a quarter of an LSB (4.8 mV) at
 most, while the transient takes half the CPU time. The loop deck keeps reltol 1e-4, as top does.
+The whole-core calibration with the reset gate, at slow_cold, finds code 59 with and without
+xtrtol 7, with P and N at the last strobe 14.93 and 16.06 mV against 14.94 and 15.67 mV (filt
+and cal, this tree and a copy without the setting, 349 s and 615 s of CPU).
 
 .. list-table:: xtrtol check (cal bench)
    :header-rows: 1
@@ -484,3 +533,28 @@ Each entry gives the cause and the fix.
   about 10 % lower without the step, so Csc and the slope units grew by 12.5 % and the codes
   moved up, from 21 to 31 at typ and from 55 to 63 at slow_cold, while the fast corners left
   code 0 and came within 0.5 % of their targets.
+- **Calibration benches started from code 0, on the loop alone.** d_cosim's outputs are 0 V in
+  the operating point, so every calibration transient began at code 0 with settle low, 30 ns
+  before the release, and vtl was still moving by tens of millivolts through the first trials.
+  The benches also took their code from the loop deck, not from the whole core. The
+  calibration now runs on the whole core, from an operating point in which the outputs that
+  reset raises are held at VDDD, so it is the settled reset state, and RST_N is released 2 us
+  later. vtl moves by under 0.03 mV over the last 200 ns of that reset at every corner.
+- **Decisions taken while P was kicked.** The P side of the P to N short and both reset
+  switches closed on settle, which rises with the strobe, so P - N moved by 7 to 11 mV within a
+  nanosecond of the strobe while the comparator decided (whole-core runs at slow_cold, slow_hot
+  and typ), and the codes followed sub-nanosecond timing. With the logic's pins driven from the
+  bridges, with or without kit buffers for the flops' outputs, the whole core found 55 and 47
+  at slow_cold and slow_hot, 3 to 6 codes below the balance (cal -5.6 and -4.9 %), while a deck
+  with other pin and clock drivers found 59 and 53. Every switch on P and N but the steering
+  now closes on rs, which is settle (delayed by two cells) and phi2, the short is one symmetric
+  gate, and the strobe reaches the comparator two delay cells after the steering opens. Both
+  drives then find the same codes at slow_hot, typ and the fast corners (53, 33, 5 and 0), and
+  cal reads -1.9 to +1.1 % at the five corners.
+- **vtlgen's test stages on a 52 pF rail.** They followed a code step in about 60 ns, so vtl
+  began to correct only once the next trial had started. They now sit on a header of their own
+  with 2.5 pF. ``vtl_step`` then reads vtl 8 to 14 mV from its final value 40 ns after a 16 LSB
+  step (15 to 17 mV before) and the stages' gain 1.4 to 1.7 % off, an error that the replica
+  had before as well but the slow rail hid. The loop's crossover (1.7 to 5.1 MHz, ``vtl_loop``)
+  still leaves vtl short of 0.1 LSB 40 ns after a 16 LSB step.
+

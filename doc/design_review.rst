@@ -315,9 +315,7 @@ findings below changed the architecture. The state of each fix is given after it
        Built: with vtlgen's loop at its design gain, the loop deck (``cal``) and the whole
        circuit (``top``) both found code 23 at typ and 47 at slow_cold. With top at the default
        trtol for its XSPICE devices, the clean-clone CI run reads 22 against 21 at typ and 55
-       against 55 at slow_cold. Open: with the present unit and cells the CI run on commit 8a15488
-       reads the same code at typ, slow_hot, fast_cold and fast_hot, but 47 (top) against 55
-       (cal) at slow_cold.
+       against 55 at slow_cold. Replaced by DR-36: the benches now calibrate the whole core.
      - A recorded check that both find the same code at typ and one other corner.
    * - DR-34
      - A one-unit replica spread -28 % to +82 % of target over 20 samples.
@@ -335,3 +333,9 @@ findings below changed the architecture. The state of each fix is given after it
      - serious
      - The datasheet gives both limits.
      - ``doc/datasheet.rst``
+   * - DR-36
+     - The codes followed the pins' timing, and the benches took the loop deck's code, so
+       slow_cold read 2.09 ns where the whole circuit lands at 1.94.
+     - serious
+     - Symmetric reset gate, later strobe, whole-core calibration after a settled reset.
+     - ``gd_swing_after_reset``

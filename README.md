@@ -27,25 +27,29 @@ The blocks of the revised architecture are built and run together: a unit invert
 of its own, one current-source header and rail per cell, a segmented DAC that holds its master at
 the headers' drain voltage, a positive transconductor loaded by an inverter of its own kind with a
 gain-trim loop, the trial sequence in the logic, a two-phase clock generator and a replica whose
-switched-capacitor resistor swaps its plates. The calibration runs in 33.8 cycles, and the loop
-deck and the whole circuit find the same code at four of the five corners (slow_cold: 55 against 47). ap4 is drawn (`layout/ap4.py`, doc/ap4_layout.rst),
-clean in DRC and matched in LVS, and every bench simulates its extraction.
+switched-capacitor resistor swaps its plates. The calibration runs in 33.8 cycles. The replica's
+switches on P and N close only in phi2 of the settle cycle and the comparator fires after the
+steering has opened, so the search lands at its balance whatever the pins' timing, and the
+command benches calibrate the whole core from a settled reset. ap4 is drawn (`layout/ap4.py`,
+doc/ap4_layout.rst), clean in DRC and matched in LVS, and every bench simulates its extraction.
 
 The filter now reaches its pole set at typ. The unit's PMOS is 0.13 um long, which halves its
 input capacitance, the cells are fitted together as a chain from measured unit data with the drawn
 ap4's extracted wiring counted (`synth/size_cells.py`, doc/cell_study.rst), inbuf's coupled node
 is biased through rhigh so that it sits at vcm, and the replica carries a complement that keeps
-its rail still over the chop. The whole circuit meets its function row at typ and the fast
-corners, the step response settles at every corner, and the group-delay swing holds at every
-corner and sample. Linearity, ripple away from typ, the envelope delay, and calibration at the
-slow corners and under mismatch still miss; every row that misses is listed, with its figure, in
-`signoff/pending`.
+its rail still over the chop. The calibration now holds the replica within 2 % of its target
+at every corner. At that code the group-delay swing misses 2.0 ns at the slow corners (1.94 and
+1.88 ns), because the cells' nodes are mostly device capacitance while the target follows the
+MIM. Linearity, ripple away from typ and fast_cold, and the envelope delay still miss; every row
+that misses is listed, with its figure, in `signoff/pending`.
 
 ## Results
 
 All figures are from the schematic with ap4's extraction (ap4 drawn and extracted, every other
-block with estimated wire loads), from the whole `signoff run signoff/ensdelayslope.toml` of the
-clean-clone CI run recorded in `doc/bench_times.rst`, unless the run column says otherwise.
+block with estimated wire loads). Rows marked "this tree" are from `signoff sim` runs of the
+benches on the tree that moved the calibration to the whole core and added the replica's reset
+gate; the others are from the whole `signoff run signoff/ensdelayslope.toml` of the clean-clone CI
+run on commit d9df06d (`doc/bench_times.rst`), before those changes.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -53,20 +57,21 @@ clean-clone CI run recorded in `doc/bench_times.rst`, unless the run column says
 | function | at least 1.7 ns | 2.70 and 2.91 ns at fast_cold and fast_hot; 0.85 and 1.56 ns at slow_cold and slow_hot (missed) | top at the five corners |
 | cal_cycles: reset release to CAL_DONE | at most 40 | 33.76 cycles at every corner | top |
 | power: all supplies, calibrated | at most 12 mW | 4.39 mW at typ | top |
-| gd_linearity | at most 80 ps | 182 ps at typ, 112 to 182 ps (missed) | filt |
-| gd_linearity_mc | at most 80 ps | 57 to 270 ps (missed) | filt, 10 samples |
-| gd_swing | at least 2.0 ns | 2.68 ns at typ, 2.09 to 3.21 ns | filt |
-| gd_swing_mc | at least 2.0 ns | 2.02 to 2.88 ns | filt, 10 samples |
-| mag_ripple | at most 3 dB | 2.74 dB at typ, 1.94 dB at fast_cold; 4.10 to 6.76 dB elsewhere (missed) | filt |
-| mag_ripple_mc | at most 3 dB | 1.53 to 4.15 dB, 5 of 10 over (missed) | filt, 10 samples |
-| cal_accuracy: replica Gm/C against target | at most 4 % | 2.65 % at typ, 3.02 and 0.34 % at fast_cold and fast_hot; 5.59 and 4.89 % at slow_cold and slow_hot (missed) | cal |
-| cal_accuracy_mc | at most 4 % | 0.18 to 6.48 %, 3 of 20 over (missed) | cal, 20 samples |
+| gd_linearity | at most 80 ps | 160 ps at typ, 107 to 166 ps (missed) | filt, this tree |
+| gd_linearity_mc | at most 80 ps | 87 to 337 ps (missed) | filt, 10 samples, this tree |
+| gd_swing | at least 2.0 ns | 2.47 ns at typ, 3.19 and 3.21 ns at fast_cold and fast_hot; 1.94 and 1.88 ns at slow_cold and slow_hot (missed) | filt, this tree |
+| gd_swing_after_reset (own row) | at least 2.0 ns | as gd_swing | filt, this tree |
+| gd_swing_mc | at least 2.0 ns | 2.17 to 3.18 ns | filt, 10 samples, this tree |
+| mag_ripple | at most 3 dB | 2.79 dB at typ, 1.47 dB at fast_cold; 4.14 to 6.65 dB elsewhere (missed) | filt, this tree |
+| mag_ripple_mc | at most 3 dB | 1.14 to 5.81 dB, 5 of 10 over (missed) | filt, 10 samples, this tree |
+| cal_accuracy: replica Gm/C against target | at most 4 % | +0.99 % at typ, -1.92 to +1.15 % at the five corners | cal, this tree |
+| cal_accuracy_mc | at most 4 % | -3.66 to +4.64 %, 1 of 20 over (missed) | cal, 20 samples, this tree |
 | cmp_offset: sigma of 30 samples | at most 2 mV | 1.13 mV | cmp |
-| envelope_delay | at most 150 ps | 659 ps at typ, 316 to 971 ps (missed) | env |
-| stability: output 100 to 150 ns after a step | at most 1 % | 0.62 % at typ, worst 0.79 % at fast_cold | stab |
+| envelope_delay | at most 150 ps | 551 ps at typ, 260 to 900 ps (missed) | env, this tree |
+| stability: output 100 to 150 ns after a step | at most 1 % | 0.58 % at typ, worst 0.77 % at fast_cold | stab, this tree |
 | startup: reference 1 us after the ramp | at most 2 % | 0.040 % worst (slow_hot) | start |
 | vref_stability: phase margin | at least 60 deg | 65.2 deg worst (fast_cold) | vref |
-| vtl_loop_pm (own row) | at least 60 deg | 85.0 deg worst (slow_cold) | vtl_loop |
+| vtl_loop_pm (own row) | at least 60 deg | 85.0 deg worst (slow_cold) | vtl_loop, this tree |
 | idac_loop_pm (own row) | at least 60 deg | 68.8 deg worst (slow_hot) | idac_loop |
 | allpass4: ap4_f0 | within 3 % | -8.2 to -22.2 % (missed) | ap4_ac, ap4 extracted, `signoff run signoff/allpass4.toml` |
 
