@@ -128,6 +128,9 @@ extracted, on the tree that added the reset gate) reads:
      - -0.47
      - 3.21
 
+top, released 2 us after its supply ramp with the default trtol, finds the same codes at
+slow_cold, slow_hot and the fast corners, and 31 against 33 at typ (1.82 ns of delay rise).
+
 The calibration is within 2 % at every corner, but at the slow corners the swing at that code
 misses 2.0 ns. The cal bench's operating points put the exact balance at about code 61 at
 slow_cold (-1.0 % at code 60), where the swing would be lower still, so the miss is not the

@@ -46,17 +46,17 @@ that misses is listed, with its figure, in `signoff/pending`.
 ## Results
 
 All figures are from the schematic with ap4's extraction (ap4 drawn and extracted, every other
-block with estimated wire loads). Rows marked "this tree" are from `signoff sim` runs of the
-benches on the tree that moved the calibration to the whole core and added the replica's reset
-gate; the others are from the whole `signoff run signoff/ensdelayslope.toml` of the clean-clone CI
+block with estimated wire loads). Rows marked "this tree" are from signoff runs of the benches
+on the tree that moved the calibration to the whole core and added the replica's reset gate; the
+others are from the whole `signoff run signoff/ensdelayslope.toml` of the clean-clone CI
 run on commit d9df06d (`doc/bench_times.rst`), before those changes.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typ: delay rise, 0.15 to 0.6 GHz bursts | at least 1.7 ns | 1.87 ns at typ | top, whole circuit, SAR acting, code 29 |
-| function | at least 1.7 ns | 2.70 and 2.91 ns at fast_cold and fast_hot; 0.85 and 1.56 ns at slow_cold and slow_hot (missed) | top at the five corners |
-| cal_cycles: reset release to CAL_DONE | at most 40 | 33.76 cycles at every corner | top |
-| power: all supplies, calibrated | at most 12 mW | 4.39 mW at typ | top |
+| function_typ: delay rise, 0.15 to 0.6 GHz bursts | at least 1.7 ns | 1.82 ns at typ | top, whole circuit, SAR acting, code 31, this tree |
+| function | at least 1.7 ns | 2.54 and 2.91 ns at fast_cold and fast_hot; 1.29 and 1.33 ns at slow_cold and slow_hot (missed) | top at the five corners, this tree |
+| cal_cycles: reset release to CAL_DONE | at most 40 | 33.76 cycles at every corner | top, this tree |
+| power: all supplies, calibrated | at most 12 mW | 4.48 mW at typ | top, this tree |
 | gd_linearity | at most 80 ps | 160 ps at typ, 107 to 166 ps (missed) | filt, this tree |
 | gd_linearity_mc | at most 80 ps | 87 to 337 ps (missed) | filt, 10 samples, this tree |
 | gd_swing | at least 2.0 ns | 2.47 ns at typ, 3.19 and 3.21 ns at fast_cold and fast_hot; 1.94 and 1.88 ns at slow_cold and slow_hot (missed) | filt, this tree |
