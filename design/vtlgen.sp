@@ -2,7 +2,8 @@
 
 * RAIL
 * A header of its own with a small decoupling capacitor, so the test stages follow a code
-* step within the settle cycle, as the replica does. A 52 pF rail took about 60 ns.
+* step within the settle cycle, as the replica does. On a rail with the cells' 52 pF they
+* showed almost none of a 16 LSB step 40 ns after it.
 XH vr vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=22  ; 10.8 rail units, the stages below at the cells' current density
 XDH vss vr vss vss sg13_lv_nmos w=20u l=10u ng=2  ; about 2.5 pF
 

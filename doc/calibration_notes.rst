@@ -554,8 +554,9 @@ Each entry gives the cause and the fix.
   gate, and the strobe reaches the comparator two delay cells after the steering opens. Both
   drives then find the same codes at slow_hot, typ and the fast corners (53, 33, 5 and 0), and
   cal reads -1.9 to +1.1 % at the five corners.
-- **vtlgen's test stages on a 52 pF rail.** They followed a code step in about 60 ns, so vtl
-  began to correct only once the next trial had started. They now sit on a header of their own
+- **vtlgen's test stages on a 52 pF rail.** They showed almost none of a 16 LSB step 40 ns
+  after it (``vtl_step`` at typ and slow_cold: their gain 0.1 % off at 40 ns and 0.7 % at 80 ns), so
+  vtl began to correct only once the next trial had started. They now sit on a header of their own
   with 2.5 pF. ``vtl_step`` then reads vtl 8 to 14 mV from its final value 40 ns after a 16 LSB
   step (15 to 17 mV before) and the stages' gain 1.4 to 1.7 % off, an error that the replica
   had before as well but the slow rail hid. The loop's crossover (1.7 to 5.1 MHz, ``vtl_loop``)
