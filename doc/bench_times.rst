@@ -1,15 +1,15 @@
 Bench times
 ===========
 
-The whole ``.ci/run`` from a clean clone (empty HOME, CI=true, under a folder with capitals) on
-commit 8a15488 took 50.3 minutes and 354 CPU-minutes (user time) on an 8-core machine. It ran the
-tests and signed off both configurations; ``signoff/allpass4.toml`` ended SIGNOFF OPEN and
-``signoff/ensdelayslope.toml`` SIGNOFF FAIL, only because four rows of ``signoff/pending``
-(function_typ, gd_swing, gd_swing_mc and stability) were met in that run and had to go, which
-the commit after it does. The clean-clone run on that commit (d9df06d) then ended SIGNOFF
-OPEN for both configurations and exited 0, in 52.7 minutes and 365 CPU-minutes, with the same
-figures. The run before, on commit 816bc5a, took 55.2 minutes and 407
-CPU-minutes. Both are over the 30 minutes and 200 CPU-minutes that the plan allows, and
+The whole ``.ci/run`` from a clean clone (empty HOME, CI=true) on commit f10df72, after the
+calibration moved to the whole core and the replica gained its reset gate, took 45.9 minutes and
+308 CPU-minutes (user and system time) on an 8-core machine. It ran 76 tests and ended SIGNOFF
+OPEN for both configurations, exit 0. The slope bench failed at slow_cold, where the whole core's
+operating point with SLOPE1:0 = 01 did not converge (``slope_slow_cold_op`` in
+``signoff/pending``); its rows are stretch rows and gate nothing. The clean-clone run on
+d9df06d took 52.7 minutes and 365 CPU-minutes, and the one on 8a15488 50.3 minutes and 354.
+The run before, on commit 816bc5a, took 55.2 minutes and 407
+CPU-minutes. All are over the 30 minutes and 200 CPU-minutes that CI aims at, and
 ``signoff/pending`` lists the miss as ``ci_time``. top took about 38 minutes a corner and ran
 alongside the other benches, so it sets the wall time. The per-bench minutes below are from an
 earlier whole run (37.5 minutes, 276 CPU-minutes), before ap4's extraction entered every bench
