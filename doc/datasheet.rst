@@ -58,6 +58,6 @@ After the release the logic synchronises the reset (two cycles), asserts CAL_EN 
 code bits from the MSB. Each bit takes five cycles: one settle cycle, in which the hold capacitors
 are reset while the new code is applied, and four of integration in the order P N N P. The
 comparator decides in the settle cycle of the next bit. CAL_DONE rises 33.8 cycles after the
-release (``top`` at typ, 33.759 cycles), within the 40 that the specification allows. A change of
+release (``top`` at typ, 33.763 cycles in the clean-clone CI run on f10df72), within the 40 that the specification allows. A change of
 SLOPE1:0 takes effect at the next reset. The figures hold at the supply and temperature at which
 the calibration ran. After a change of either, RST_N must be pulsed to calibrate again.

@@ -104,3 +104,14 @@ def test_calibration_deck_takes_the_logic_of_the_whole_circuit():
     body = calibration.LOGIC.format(logic=block, t_clock=0, high=0, period=0, t_release=0, t_edge=0, t_step=0,
                                     t_stop=0, done_level=0, p="p", n="n", vcm="v", vtl="t", t_settled=0)
     assert block in body
+
+
+def test_reset_state_holds_only_nodes_of_the_logic_block():
+    import re
+    import calibration
+    block = calibration.logic()
+    line = next(line for line in calibration.LOGIC.splitlines() if line.startswith(".ic "))
+    nodes = re.findall(r"v\((\w+)\)", line)
+    assert nodes
+    for node in nodes:
+        assert re.search(rf"\s{node}(\s|\])", block), node

@@ -29,8 +29,9 @@ the headers' drain voltage, a positive transconductor loaded by an inverter of i
 gain-trim loop, the trial sequence in the logic, a two-phase clock generator and a replica whose
 switched-capacitor resistor swaps its plates. The calibration runs in 33.8 cycles. The replica's
 switches on P and N close only in phi2 of the settle cycle and the comparator fires after the
-steering has opened, so the search lands at its balance whatever the pins' timing, and the
-command benches calibrate the whole core from a settled reset. ap4 is drawn (`layout/ap4.py`,
+steering has opened, so the search lands at its balance with the pins driven from the logic's
+bridges alone or through kit buffers, and the command benches calibrate the whole core from a
+settled reset. ap4 is drawn (`layout/ap4.py`,
 doc/ap4_layout.rst), clean in DRC and matched in LVS, and every bench simulates its extraction.
 
 The filter now reaches its pole set at typ. The unit's PMOS is 0.13 um long, which halves its
