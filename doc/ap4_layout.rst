@@ -72,8 +72,10 @@ C_hp       14.264 x 14.264    9      4.755        203.49               +0.01 %
 =========  =================  =====  ===========  ===================  ========
 
 - C_A and C_B sit side by side, one unit each, in the column order AB. The A unit is brought out
-  in TopMetal2 below the pair and the B unit above it. All bottom plates lie on one Metal5 sheet
-  on vss.
+  in TopMetal2 below the pair and the B unit above it. Each TopMetal2 stub ends on a TopMetal2
+  strap, and each strap meets its TopMetal1 feed through one TopVia2 over the feed's end; a stub
+  has a TopVia2 at its lower end only where a TopMetal1 feed lies under it. All bottom plates lie
+  on one Metal5 sheet on vss.
 - C_hp is one row of nine units whose bottom plates share a Metal5 sheet on x, and its top plates
   are joined on in. Its unit is kept under 5 um, because at the 7 um pitch a larger unit brings
   the x sheet within Metal5 spacing of the dummies' plates. Eight units would be 5.045 um.
@@ -87,16 +89,24 @@ times the perimeter of one plate, so with the model's 0.04 fF/um of perimeter C_
 Results
 -------
 
-``signoff run signoff/allpass4.toml`` gives the following for the drawn cell.
+``signoff run signoff/allpass4.toml`` gives the following for the drawn cell, and ``make test``
+(tests/test_layout.py) the row of cuts.
 
 ================================  =====================================================
 check                             result
 ================================  =====================================================
 DRC (kit KLayout deck)            no violation
-LVS (Magic and netgen)            39 devices (parallel pieces merged) and 6 ports match
+cuts landed (tests/test_layout)   every cut wholly inside both of its metals
+LVS (Magic and netgen)            33 devices (parallel pieces merged) and 6 ports match
 area (ap4.area_um2)               23979 um2
 wiring (ap4.wiring_fF)            1249 fF, capacitance only
 ================================  =====================================================
+
+The kit deck measures a cut's enclosure (V1.c to TV2.c) from the cut's edges that lie inside the
+metal, so a cut with no metal under it at all passes there. ``layout/cut_landing.py`` lists every
+cut that is not wholly inside both of the metals it joins; tests/test_layout.py requires that it
+lists none for ``layout/ap4.py``, and that it lists the one TopVia2 that
+tests/faults/ap4_unlanded_via.patch plants.
 
 The extracted wiring on the signal nodes is given below (Magic, capacitance only). Each figure
 sums every extracted capacitor that touches the node, as synth/size_cells.py counts it with

@@ -245,6 +245,11 @@ Layout of ap4
   end caps when it ran downwards. Drops are drawn from their lower to their upper end.
 - **TopVia2 enclosure (TV2.c).** 1.64 um TopMetal1 feeds left 0.37 um around the via. The feeds
   are 2.0 um wide.
+- **TopVia2 with no TopMetal1 under it (TV2.c).** The stubs of C_A and C_B placed a TopVia2 at
+  their lower end, but only the A column's end lies over a TopMetal1 feed; the B column's via at
+  (182.19, 58) had none, and the kit deck's TV2.c, which measures from the via's edges inside
+  TopMetal1, passed it. A stub has a lower via only over a feed, and layout/cut_landing.py
+  (tests/test_layout.py) lists any cut not wholly inside both of its metals.
 - **Drops colliding in the shared channel.** The drops of the PMOS and NMOS rows met in the
   channel between them. They take alternate 0.5 um slots, and the resistor's heads reach a free
   slot within 6 um through a Metal2 stub.

@@ -379,10 +379,12 @@ def m4_feed(net, feed_y, x_end):
     reach(net, feed_y)
 
 
-def down_stub(x, y_from, y_to):
+def down_stub(x, y_from, y_to, land=True):
+    # land: a TopMetal1 feed ends under (x, y_to); a stub without one is joined by a TopMetal2 strap
     square("topvia2", x, y_from, 0.9)
     box("tm2", x - 1.0, min(y_from, y_to) - 1.0, x + 1.0, max(y_from, y_to) + 1.0)
-    square("topvia2", x, y_to, 0.9)
+    if land:
+        square("topvia2", x, y_to, 0.9)
 
 
 def unit_side(*names):
@@ -438,9 +440,9 @@ box("m5", left, ab_cy(-1) - size / 2 - 0.6, ab_cx(len(AB_COLUMNS)) + size / 2 + 
 a_y = ab_cy(-1) - PITCH
 b_y = ab_cy(AB_ROWS) + PITCH
 for i, rows in columns["A"]:
-    down_stub(ab_cx(i), ab_cy(rows[0]), a_y)
+    down_stub(ab_cx(i), ab_cy(rows[0]), a_y, land=False)
 for i, rows in columns["B"]:
-    down_stub(ab_cx(i), ab_cy(rows[-1]), b_y)
+    down_stub(ab_cx(i), ab_cy(rows[-1]), b_y, land=False)
 a_cols = [i for i, _ in columns["A"]]
 b_cols = [i for i, _ in columns["B"]]
 box("tm2", ab_cx(0) - 1.0, a_y - 1.0, ab_cx(max(a_cols)) + 1.0, a_y + 1.0)

@@ -82,7 +82,7 @@ model and logic faults are not built yet (`signoff/pending`).
 
 ## Use
 
-    make test        # the measurement, pole-set and d_cosim tests (builds .venv first)
+    make test        # the measurement, pole-set, d_cosim and layout tests (builds .venv first)
     make typ         # the whole circuit at typ: supply ramp, reset, calibration by the SAR, bursts
     make signoff     # the whole sign-off
 
@@ -114,6 +114,6 @@ configuration in `signoff/`.
 | analysis/ | group delay from AC, and the envelope-peak delay of a burst |
 | synth/ | pole-set optimiser (poles.py) and the nodal sizing of the cells (size_cells.py) |
 | tests/ | pytest tests, with typed-in figures in tests/fixtures/ and own cases in tests/cases/ |
-| layout/ | the klayout.db script that draws ap4, and the script of its picture |
+| layout/ | the klayout.db script that draws ap4, the script of its picture, and the list of cuts not landed on both metals |
 | crossings/ | the configuration of the crossed corners and the script of doc/crossings.rst's tables |
 | doc/ | design review table, design notes, block bench records, layout note, datasheet and bench times |
