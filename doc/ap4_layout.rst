@@ -102,11 +102,13 @@ area (ap4.area_um2)               23979 um2
 wiring (ap4.wiring_fF)            1249 fF, capacitance only
 ================================  =====================================================
 
-The kit deck measures a cut's enclosure (V1.c to TV2.c) from the cut's edges that lie inside the
-metal, so a cut with no metal under it at all passes there. ``layout/cut_landing.py`` lists every
-cut that is not wholly inside both of the metals it joins; tests/test_layout.py requires that it
-lists none for ``layout/ap4.py``, and that it lists the one TopVia2 that
-tests/faults/ap4_unlanded_via.patch plants.
+The kit deck's TV2.c measures a TopVia2's enclosure from the via's edges that lie inside TopMetal1,
+so a TopVia2 with no TopMetal1 under it at all passes there (the kit's run_drc.py with its maximal
+rule set finds no error in the planted case below). The enclosure rules of the other cuts are
+written the same way in the kit's rule decks (read, not run on a planted case).
+``layout/cut_landing.py`` lists every cut that is not wholly inside both of the metals it joins;
+tests/test_layout.py requires that it lists none for ``layout/ap4.py``, and that it lists the one
+TopVia2 that tests/faults/ap4_unlanded_via.patch plants.
 
 The extracted wiring on the signal nodes is given below (Magic, capacitance only). Each figure
 sums every extracted capacitor that touches the node, as synth/size_cells.py counts it with

@@ -1,6 +1,7 @@
 # Every cut of a GDS that does not lie wholly inside both of the metals it joins.
 # The kit's KLayout deck measures a cut's enclosure (V1.c ... TV2.c) from the cut's edges that
-# lie inside the metal, so a cut with no metal at all under it is not measured there.
+# lie inside the metal, so a cut with no metal at all under it is not measured there; a TopVia2
+# with no TopMetal1 under it passes the deck (tests/faults/ap4_unlanded_via.patch).
 # Run: CUT_GDS=build/gds/ap4.gds klayout -zz -r layout/cut_landing.py
 # Prints one line a cut that is not landed, then 'cuts checked: N, not landed: M'.
 import os
