@@ -77,7 +77,10 @@ Rbrk2 brk2 0 1meg
 Xdut vdd vddd vss in out clk 0 0 cal_en settle sel_p sel_n chop strobe d5 d4 d3 d2 d1 d0 cmp_out ensdelayslope_core
 Cload out vss 150f
 
-.options method=gear reltol=1e-4 klu
+* rshunt puts 1 Tohm from every node to ground (about 1 pA), so no node leaves the matrix
+* singular at a clock edge; without it, at fast_cold, KLU found the replica's vcml singular
+* and the step fell to 1e-20 s at the clock edge at 3.05 us.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .save v(in) v(out) v(rst_n) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd_s) v(vddd_s) i(Vvdd) i(Vvddd)
 .csparam logic_high={vddd}
 .control

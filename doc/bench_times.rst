@@ -1,19 +1,24 @@
 Bench times
 ===========
 
-The whole ``.ci/run`` from a clean clone (empty HOME, CI=true) on commit f10df72, after the
+The whole ``.ci/run`` from a clean clone (empty HOME, CI=true) on commit f4f4e14 took 83.0 minutes
+and 551 CPU-minutes on the 8-core machine of that run, and ended SIGNOFF FAIL because top stopped
+at fast_cold after 13 minutes ('timestep too small' at 3.05 us, benches/top.sp's rshunt option
+removed that in a run of the same deck, rise 2.542 ns). On that machine cal's whole-core
+calibration transient at typ takes 546 s of user time (``signoff sim ... cal --corner typ --samples
+0``, three other ngspice runs beside it), the same on commits 981317c and f4f4e14, and top takes 35
+to 37 minutes a corner in CI. The whole ``.ci/run`` from a clean clone on commit f10df72, after the
 calibration moved to the whole core and the replica gained its reset gate, took 45.9 minutes and
-308 CPU-minutes (user and system time) on an 8-core machine. It ran 76 tests and ended SIGNOFF
-OPEN for both configurations, exit 0. The slope bench failed at slow_cold, where the whole core's
+308 CPU-minutes (user and system time) on an 8-core machine. It ran 76 tests and ended SIGNOFF OPEN
+for both configurations, exit 0. The slope bench failed at slow_cold, where the whole core's
 operating point with SLOPE1:0 = 01 did not converge (``slope_slow_cold_op`` in
-``signoff/pending``); its rows are stretch rows and gate nothing. The clean-clone run on
-d9df06d took 52.7 minutes and 365 CPU-minutes, and the one on 8a15488 50.3 minutes and 354.
-The run before, on commit 816bc5a, took 55.2 minutes and 407
-CPU-minutes. All are over the 30 minutes and 200 CPU-minutes that CI aims at, and
-``signoff/pending`` lists the miss as ``ci_time``. top took about 38 minutes a corner and ran
-alongside the other benches, so it sets the wall time. The per-bench minutes below are from an
-earlier whole run (37.5 minutes, 276 CPU-minutes), before ap4's extraction entered every bench
-and before top ran its XSPICE devices at the default trtol.
+``signoff/pending``); its rows are stretch rows and gate nothing. The clean-clone run on d9df06d
+took 52.7 minutes and 365 CPU-minutes, and the one on 8a15488 50.3 minutes and 354. The run before,
+on commit 816bc5a, took 55.2 minutes and 407 CPU-minutes. All are over the 30 minutes and 200 CPU-
+minutes that CI aims at, and ``signoff/pending`` lists the miss as ``ci_time``. top took about 38
+minutes a corner and ran alongside the other benches, so it sets the wall time. The per-bench
+minutes below are from an earlier whole run (37.5 minutes, 276 CPU-minutes), before ap4's
+extraction entered every bench and before top ran its XSPICE devices at the default trtol.
 
 .. list-table::
    :header-rows: 1

@@ -222,6 +222,13 @@ Measurements and benches
   crossing run of cells at ss_cold and ss_bcs, "timestep too small" at a DAC pin buffer). The
   decks of the whole core now use KLU, as the loop deck and top already did, and stab and filt
   at slow_cold read 5.89 % and 11877 ps.
+- **top stopped at fast_cold on a 0.2 fF change.** With ap4's extraction 0.23 fF lower on b to
+  vss (17.05 against 17.27 fF), KLU reported the replica's vcml singular at the clock edge at
+  3.05 us and the step fell to 1e-20 s; a gmin of 1e-11 stopped at the same edge. top now sets
+  ngspice's rshunt to 1 Tohm at every node. signoff sim's fast_cold deck with that option, run by
+  ngspice and benches/top_post.py, gives a rise of 2.542 ns, against 2.543 ns from signoff sim on
+  the previous extraction without it (schematic with ap4 extracted). The default solver without
+  rshunt also ran through (2.542 ns).
 - **No logic in a clone under a folder with capitals.** ngspice lowercases the path given in
   d_cosim's sim_args, so in a clone under /tmp/ci.kQKU every command bench reported "Unable to
   open input file", the co-simulator had no ports, CAL_DONE never rose and three filt runs hung
